@@ -1,0 +1,18 @@
+transitions: forced pairs at the six transitions of d(2) on transistors
+.include $ROOT/cells/mdac.spice
+.include $ROOT/cells/davric.spice
+.model davric_ctrl d_cosim(simulation="$ROOT/build/davric_ctrl.so" delay=10p)
+
+* a level at each transition of d(2): x = 0.4 d(1) +- 0.1
+.param x0=-0.5 x1=-0.3 x2=-0.1 x3=0.1 x4=0.3 x5=0.5 x6=0.5 x7=0.5
+.param mode=1
+.include $ROOT/benches/harness.spice
+
+.control
+set num_threads=1
+save time v(diff) v(done_late)
+stop when v(done_late) > 0.5
+tran 5n 600u
+eprvcd r_d9 r_d8 r_d7 r_d6 r_d5 r_d4 r_d3 r_d2 r_d1 r_d0 r_f5 r_f4 r_f3 r_f2 r_f1 r_f0 r_valid r_busy r_fail r_clk r_hi r_lo r_sample r_fv1 r_fv0 > codes.vcd
+.endc
+.end

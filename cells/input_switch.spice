@@ -1,0 +1,46 @@
+.subckt input_switch vdd vss vin valt vout sample cal
+
+* enables
+* the smallest kit cells, they only drive gates inside this cell
+xinvs sample vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_1
+xinvc cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
+xnoron sample_b cal vss vss vdd vdd on sky130_fd_sc_hd__nor2_1
+xnoralt sample_b cal_b vss vss vdd vdd alt sky130_fd_sc_hd__nor2_1
+xinvon on vss vss vdd vdd on_b sky130_fd_sc_hd__inv_1
+xinvalt alt vss vss vdd vdd alt_b sky130_fd_sc_hd__inv_1
+
+* main switch
+* 10 um keeps the on-resistance near 100 ohm at every corner, a third of the 300 ohm allowed
+xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* bootstrap capacitor
+* 0.5 pF against about 25 fF on the gate side gives 95 % of vdd across the switch
+xcboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* precharge to vdd while off
+* the pmos bodies sit on the top plate, which is the highest node in both phases
+* xbotlow is 4 um to hold the bottom plate near ground when the turn-off edge kicks it
+xchg top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbotlow bottom on_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* on: top plate to gate, bottom plate to vin
+* ctl follows the bottom plate, through xctlg once the gate is up, so xtop never sees more than vdd
+* the ctl devices only move the gate of xtop and are minimum width
+xtop gate ctl top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbotin bottom gate vin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctldn ctl on bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctlg ctl gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctlup ctl on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* off: gate to the bottom plate, which xbotlow takes to ground
+* a cascode to ground would see vin plus a threshold, over 1.95 V at the top of the range,
+* while gate to bottom plate never exceeds the bootstrap voltage
+xgoff gate on_b bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* calibration path
+* the gate is weak near 0.9 V (8 kohm at ss), where the bottom plates already sit at vcm,
+* and 1.5 kohm or less at the ramp levels near the transitions (0.7 and 1.1 V)
+xaltn vout alt valt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xaltp vout alt_b valt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+.ends

@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan of Davric was read against the specification before any circuit was
+drawn, by working concrete cases through it by hand and with short arithmetic
+scripts. Each finding below names the case that failed, its severity, the fix
+that the design carries, and the test or run that covers it. The column
+"Covered" says whether that test or run exists in the project now.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - 1
+     - With the ramp still rising through back-to-back quads, a forced low
+       decision at the lower transition stops being valid about ten
+       conversions after the flip. With four quads the second residue
+       reached 0.82 to 1.13 V, the OTA clipped and beta came out 7e-3 high;
+       with sixteen the bisection pinned at 0.55 without a flag.
+     - serious
+     - The ramp is held while d(1) is forced, and each quad pair starts
+       from a ramp reset and a new search. cal_fail is set when a search
+       sees no flip in 256 conversions or the bisection ends at a bracket
+       end. A pair whose forced conversion overranges is dropped.
+     - Controller RTL test of the reset, search, hold and pair sequence and
+       of both cal_fail causes. Model calibration at every corner and pair
+       count comes with the model.
+     - RTL test now; model later
+   * - 2
+     - The charge that each sample takes moves the held ramp geometrically,
+       so one quad of L, H, H, L keeps a second difference of 0.5 to 1 mV.
+       That biased the first transitions by 0.2 to 0.36 LSB.
+     - serious
+     - Quad pairs in both orders at both transitions, on the held ramp.
+     - pytest of the jump-to-weight code on the geometric ramp in both
+       orders, bias under 0.05 LSB. The transitions bench at every corner.
+     - yes
+   * - 3
+     - The SNDR budget met exactly gave 56.996 dB, and the noise line left
+       out the re-sampling in every cycle and both OTA phases, which gave
+       56.8 dB at ff.
+     - serious
+     - C1 = C3 = 500 fF per side, with C1 kept on the summing node through
+       clock 1 so the whole 1 pF holds the input. Noise budget 4e-8 V2 at
+       70 C, distortion at most -66 dBc, gain compression at most 0.05 %.
+       Ramp current raised to 150 nA.
+     - The sndr row of the model, with .noise of the OTA in both phases.
+     - later
+   * - 4
+     - Horner's rule on one multiplier needed eleven dependent
+       multiply-adds after d(12), finishing at clock 23, after the next
+       conversion had overwritten d(1).
+     - serious
+     - The code is built forward, one multiply per clock, and is ready at
+       clock 15. The solve runs while cal_busy is high.
+     - Controller RTL test with back-to-back conversions whose d(1)
+       differ, dout compared bit for bit and the clock of dout_valid
+       checked.
+     - yes
+   * - 5
+     - A forced-pair difference read on quarter-LSB steps can differ by
+       0.5 LSB between the model and the transistors with no real
+       difference, so model agreement failed by chance.
+     - serious
+     - Fourteen decisions and six fraction bits on dout_fine. The model
+       runs with its noise off and the benches' own calibration stimulus
+       when it is compared.
+     - pytest of the DNL measurement with a known jump and with garbled
+       records. The model_agreement row.
+     - pytest now; row later
+   * - 6
+     - One forced pair in the model carries about 0.23 LSB rms of noise,
+       so each mismatch seed could fail the 0.5 LSB row by chance.
+     - serious
+     - The model takes each transition's DNL as the mean of 64 forced
+       pairs after a 16-pair calibration.
+     - The transition_dnl_seeds row.
+     - later
+   * - 7
+     - 15 ns of slewing and 8.3 time constants of 8 ns make 81 ns, and the
+       DAC select arrives about 9 ns into the amplify phase.
+     - minor
+     - Closed-loop time constant at most 7 ns, and the 80 ns counted from
+       the DAC select.
+     - The settling bench at ss, 0 and 70 C, with the step launched by the
+       DAC select.
+     - yes
+   * - 8
+     - The CPU time of the longest bench was an estimate. With kit buffers
+       and the clock generator it is near 20 minutes on one core with a
+       2 ns step, and ten times that with 0.1 ns.
+     - minor
+     - The benches take steps of at most 5 ns, save only what they
+       measure and keep the solve short; the clock generator makes its
+       delays from RC sections instead of cell chains, and an idle
+       converter holds its resets and rests its comparators.
+     - The converter bench's run time at ss, recorded in the README.
+     - yes
+   * - 9
+     - Comparator kickback could land on the sample that C1 takes of the
+       output at the end of H, as a decision-dependent residue error that
+       calibration cannot remove.
+     - serious
+     - The top plate of C1 leaves vcm on the early phase, before the
+       strobe.
+     - The settling bench strobes both comparators on the output as in
+       operation; the converter bench's code error.
+     - yes
+
+Second reading
+--------------
+
+A second reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - 10
+     - Calibration could start while the bias was still settling. An
+       unbiased OTA gives all-zero decisions, the lower search then flips
+       at once, and a pair with all-zero back-end digits passes the
+       overrange check. With 16 pairs one such pair moves beta to 0.516
+       without cal_fail, and transition DNL is about 8 LSB until the next
+       reset.
+     - serious
+     - The controller waits 256 clocks (51.2 us, longer than the 50 us
+       start-up limit) after rst_n rises before it calibrates, and a search
+       must see the decision on its own side of the transition before it
+       takes a flip.
+     - Controller RTL test of the wait and of a search that never leaves
+       zero. A converter run from a supply ramp is listed as open.
+     - RTL test now; supply-ramp run later
+   * - 11
+     - No configuration checks the drawn MDAC for DRC and LVS, so a spacing
+       error or two capacitor units exchanged between C1 and C3 would pass
+       CI while the extracted rows were met by the schematic.
+     - serious
+     - The MDAC, once drawn, gets a configuration of kind analog with its
+       DRC, LVS and extracted settling and loop-gain benches, and the
+       transitions bench uses that same extracted netlist.
+     - The MDAC layout and its configuration, listed as open.
+     - later
+   * - 12
+     - The loop gain of the amplify configuration alone hides the hold and
+       reset configurations, where the feedback factor is about 0.9 instead
+       of 0.45 and the crossover at least doubles. An amplify margin of 65
+       degrees can leave 47 in clock 1 hold.
+     - serious
+     - The loop-gain bench runs unity-gain reset, clock 1 hold, later hold
+       and amplify, each with its real load, and reports the lowest margin
+       of each loop.
+     - The pm_diff and pm_cm rows.
+     - yes
+
+Checked and found sound: the conversion rate, the residue recursion and
+beta = 1/G, the ladder taps and thresholds, the residue range against
+comparator offsets under 200 mV, input and reference settling through
+100 ohm, the matching of the MIM units (absorbed by beta), power near
+0.55 mW, and the decision-to-DAC timing.
