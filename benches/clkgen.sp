@@ -75,6 +75,8 @@ let input_before_output_ns = 1e9 * (b3out_on - samp_off)
 meas tran t1x_off when v(s_t1x)=h fall=1 from=690n
 meas tran dp_off when v(s_dp)=h fall=1 from=690n
 let top_before_dac_ns = 1e9 * (dp_off - t1x_off)
+* t1 stays on x through clock 1, across the strobe
+meas tran t1x_clock1_min_v min v(s_t1x) from=510n to=699n
 print nonoverlap_ns early_lead_ns dac_delay_ns top_before_bottom_ns input_before_output_ns top_before_dac_ns
 .endc
 .end

@@ -57,9 +57,10 @@ xstrobe phih idle vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_2
 * outside clock 0 the idle reset is held on and does not follow the phases
 xgreset phih phia_early sample_n idle vss vss vdd vdd reset_n sky130_fd_sc_hd__o31ai_1
 xgt1vcm m_resamp phih_early s_reset vss vss vdd vdd t1vcm_n sky130_fd_sc_hd__a21oi_1
-* t1 leaves x on the early phase, before the DAC switches open, so their charge stays off x;
-* in clock 1 it also drops out for the non-overlap, while C1 floats with its charge
-xgt1x amp phia_early first phih vss vss vdd vdd t1x_n sky130_fd_sc_hd__a22oi_1
+* t1 leaves x on the early phase, before the DAC switches open, so their charge stays off x.
+* in clock 1 it stays on x from phih until clk rises: switched at the fall of phih, it dipped
+* the output common mode by 60 mV under the strobe and moved the comparator thresholds
+xgt1x amp phia_early first clk_n first phih vss vss vdd vdd t1x_n sky130_fd_sc_hd__a222oi_1
 xgb3vcm phih sample_n idle vss vss vdd vdd b3vcm_n sky130_fd_sc_hd__o21ai_1
 xgb1vcm amp phia_dac dac_z s_b3vcm vss vss vdd vdd b1vcm_n sky130_fd_sc_hd__a31oi_1
 xgsamp sample phia vss vss vdd vdd samp_n sky130_fd_sc_hd__nand2_1

@@ -90,7 +90,7 @@ Control      Connects                     Logic
 ============ ============================ ====================================================
 ``s_reset``  x to vcm, out to x           ``idle & (phih | phia_early | !sample)``
 ``s_t1vcm``  t1 to vcm                    ``s_reset | m_resamp & phih_early``
-``s_t1x``    t1 to x                      ``amp & phia_early | first & phih``
+``s_t1x``    t1 to x                      ``amp & phia_early | first & (phih | !clk)``
 ``s_b3vcm``  b3 to vcm                    ``idle & (phih | !sample)``
 ``s_b1vcm``  b1 to vcm                    ``s_b3vcm | amp & phia_dac & dac_z``
 ``s_samp``   b1 and b3 to s               ``sample & phia``
