@@ -76,7 +76,11 @@ meas tran t1x_off when v(s_t1x)=h fall=1 from=690n
 meas tran dp_off when v(s_dp)=h fall=1 from=690n
 let top_before_dac_ns = 1e9 * (dp_off - t1x_off)
 * t1 stays on x through clock 1, across the strobe
-meas tran t1x_clock1_min_v min v(s_t1x) from=510n to=699n
-print nonoverlap_ns early_lead_ns dac_delay_ns top_before_bottom_ns input_before_output_ns top_before_dac_ns
+meas tran t1x_clock1_min_v min v(s_t1x) from=520n to=699n
+* b1 leaves the output in clock 1 after the strobe, once phia has risen
+meas tran strobe1 when v(strobe)=h rise=1 from=590n
+meas tran b1out_off1 when v(s_b1out)=h fall=1 from=590n
+let b1_after_strobe_ns = 1e9 * (b1out_off1 - strobe1)
+print nonoverlap_ns early_lead_ns dac_delay_ns top_before_bottom_ns input_before_output_ns top_before_dac_ns b1_after_strobe_ns
 .endc
 .end

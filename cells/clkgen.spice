@@ -64,7 +64,12 @@ xgt1x amp phia_early first clk_n first phih vss vss vdd vdd t1x_n sky130_fd_sc_h
 xgb3vcm phih sample_n idle vss vss vdd vdd b3vcm_n sky130_fd_sc_hd__o21ai_1
 xgb1vcm amp phia_dac dac_z s_b3vcm vss vss vdd vdd b1vcm_n sky130_fd_sc_hd__a31oi_1
 xgsamp sample phia vss vss vdd vdd samp_n sky130_fd_sc_hd__nand2_1
-xgb1out first m_resamp phih vss vss vdd vdd b1out_n sky130_fd_sc_hd__o21ai_1
+* in clock 1 b1 also stays on the output through the non-overlap and leaves it as phia rises:
+* leaving at the fall of phih, with t1 on x, it stepped the output common mode by 35 mV under
+* the strobe and moved the first decision's thresholds by 45 mV at ss
+xgb1outh first m_resamp phih vss vss vdd vdd b1out_hold_n sky130_fd_sc_hd__o21ai_1
+xgb1outgap first clk_n phia_b vss vss vdd vdd b1out_gap_n sky130_fd_sc_hd__nand3_1
+xgb1out b1out_hold_n b1out_gap_n vss vss vdd vdd b1out sky130_fd_sc_hd__nand2_1
 xgdp amp phia_dac dac_p vss vss vdd vdd dp_n sky130_fd_sc_hd__nand3_1
 xgdn amp phia_dac dac_n vss vss vdd vdd dn_n sky130_fd_sc_hd__nand3_1
 * b3 meets the output one delay cell after idle falls, once s_samp has let go of the input
@@ -89,8 +94,8 @@ xdsamp samp_n vss vss vdd vdd s_samp sky130_fd_sc_hd__inv_2
 xdsampb s_samp vss vss vdd vdd s_samp_b sky130_fd_sc_hd__inv_2
 xdb3out b3out_n vss vss vdd vdd s_b3out sky130_fd_sc_hd__inv_2
 xdb3outb s_b3out vss vss vdd vdd s_b3out_b sky130_fd_sc_hd__inv_2
-xdb1out b1out_n vss vss vdd vdd s_b1out sky130_fd_sc_hd__inv_2
-xdb1outb s_b1out vss vss vdd vdd s_b1out_b sky130_fd_sc_hd__inv_2
+xdb1outb b1out vss vss vdd vdd s_b1out_b sky130_fd_sc_hd__inv_2
+xdb1out s_b1out_b vss vss vdd vdd s_b1out sky130_fd_sc_hd__inv_2
 xddp dp_n vss vss vdd vdd s_dp sky130_fd_sc_hd__inv_1
 xddpb s_dp vss vss vdd vdd s_dp_b sky130_fd_sc_hd__inv_2
 xddn dn_n vss vss vdd vdd s_dn sky130_fd_sc_hd__inv_1

@@ -88,8 +88,8 @@ Delay chains too costly to simulate
    transistors, and 205 s of ngspice for 2 us of the converter. The delays
    are now RC sections of high-resistance poly and MIM capacitor, each
    squared up by one inverter, and the mode and switch logic lost its
-   cross-coupled keepers: 51 cells and 274 transistors. The non-overlap is
-   2.13 ns at ff and 4.51 ns at ss (clkgen bench).
+   cross-coupled keepers: 53 cells and 288 transistors. The non-overlap is
+   2.16 ns at ff and 4.59 ns at ss (clkgen bench).
 
 DAC select glitch at the end of the amplify phase
    The controller's DAC select followed its forcing registers, which
@@ -104,7 +104,7 @@ DAC select glitch at the end of the amplify phase
 DAC phase early at ff
    With a 38 kohm section ``phia_dac`` rose 4.41 ns after ``phih`` fell
    at ff, under the 5 ns of the timing plan. The section is 52 kohm now:
-   5.12 ns at ff, 9.63 ns at ss (clkgen bench).
+   5.15 ns at ff, 9.70 ns at ss (clkgen bench).
 
 Two d_cosim instances in one deck
    ngspice 45 crashed (segmentation fault) with two d_cosim instances in
@@ -124,5 +124,30 @@ Calibrated weight 0.36 % low
    (a 24 um pmos on one side, an 8 um nmos on the other), and in clock 1
    the ``first`` latch held ``t1`` on ``x`` half a nanosecond longer, so
    the first decision's step, which calibration measures, differed from
-   the back end's. ``s_t1x`` now falls with the early phase, 1.7 ns
-   (ff) to 3.7 ns (ss) before the DAC opens (clkgen bench).
+   the back end's. ``s_t1x`` now falls with the early phase, 1.6 ns
+   (ff) to 3.6 ns (ss) before the DAC opens (clkgen bench). In the
+   sign-off run of 2026-12-20 the converter calibrated to 0.50048 at tt
+   and its worst code error was -0.083 LSB.
+
+Comparator thresholds moved in clock 1
+   The first fix for the calibrated weight let ``t1`` leave ``x`` at the
+   fall of ``phih`` in clock 1 and rejoin it in the amplify phase. Its
+   charge, with that of ``b1`` leaving the output, dipped the output
+   common mode by 60 mV just as the strobe rose, and the threshold pairs
+   read the first decision's thresholds as about +-0.26 V instead of
+   +-0.2 V. The lower search then never saw a decision of -1 at the
+   ramp's start (0.64 V) and calibration ran on past 300 us. ``t1`` now
+   stays on ``x`` in clock 1 from the rise of ``phih`` until ``clk``
+   rises, and still leaves it before the DAC opens.
+
+First decision's thresholds wide at ss
+   In the sign-off run of 2026-12-20 calibration finished at tt and ff
+   but not at ss. A run of the same deck to 80 us at ss showed why: the
+   lower search's first conversion held -0.244 V and the comparators
+   still gave 0, so the search never saw the decision on its own side of
+   the transition and waited for a flip that had already passed. In
+   clock 1 ``b1`` left the output at the fall of ``phih`` while ``t1``
+   was still on ``x``, which stepped the output common mode down by
+   35 mV just as the strobe rose, and the threshold pairs moved with it.
+   ``b1`` now stays on the output through the non-overlap and leaves it
+   as ``phia`` rises, 5.2 ns after the strobe at ss (clkgen bench).

@@ -27,16 +27,17 @@ longer section for ``phia_dac``. The clkgen bench (clkgen alone, the switch
 gates as lumped loads) printed, in ``signoff sim signoff/davric.toml clkgen``
 at each corner:
 
-====== =========== ========== ============ ============ ============ ==========
-Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves
-                              after        before       output after x before
-                              ``phih``     bottom       the input    the DAC
-                                           plates       lets go      opens
-====== =========== ========== ============ ============ ============ ==========
-tt     2.94 ns     2.61 ns    6.79 ns      2.34 ns      0.60 ns      2.45 ns
-ss     4.50 ns     3.93 ns    9.62 ns      3.56 ns      0.87 ns      3.72 ns
-ff     2.13 ns     1.85 ns    5.11 ns      1.63 ns      0.50 ns      1.70 ns
-====== =========== ========== ============ ============ ============ ==========
+====== =========== ========== ============ ============ ============ ========== ===========
+Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves  b1 leaves
+                              after        before       output after x before   the output
+                              ``phih``     bottom       the input    the DAC    after the
+                                           plates       lets go      opens      clock 1
+                                                                                strobe
+====== =========== ========== ============ ============ ============ ========== ===========
+tt     3.00 ns     2.61 ns    6.85 ns      2.41 ns      0.60 ns      2.37 ns    3.46 ns
+ss     4.59 ns     3.93 ns    9.70 ns      3.66 ns      0.87 ns      3.61 ns    5.25 ns
+ff     2.16 ns     1.84 ns    5.15 ns      1.67 ns      0.50 ns      1.64 ns    2.56 ns
+====== =========== ========== ============ ============ ============ ========== ===========
 
 ============== ===========================================================
 Net            Waveform
@@ -95,7 +96,7 @@ Control      Connects                     Logic
 ``s_b1vcm``  b1 to vcm                    ``s_b3vcm | amp & phia_dac & dac_z``
 ``s_samp``   b1 and b3 to s               ``sample & phia``
 ``s_b3out``  b3 to out                    ``!idle``, one delay cell late
-``s_b1out``  b1 to out                    ``(first | m_resamp) & phih``
+``s_b1out``  b1 to out                    ``(first | m_resamp) & phih | first & !clk & !phia``
 ``s_dp``     b1 to refp (n side: refn)    ``amp & phia_dac & dac_p``
 ``s_dn``     b1 to refn (n side: refp)    ``amp & phia_dac & dac_n``
 ============ ============================ ====================================================
@@ -116,7 +117,10 @@ strobe and before ``b1`` leaves the output, so comparator kickback lands after
 the sample is taken. At the end of every amplify phase ``t1`` leaves ``x`` on
 the early phase, before the DAC switches open, because a bottom plate that
 floats while its top plate is still on ``x`` moves the output by the DAC
-switch's charge, which differs for each decision. Every charge that a switch
+switch's charge, which differs for each decision. In clock 1 ``t1`` stays on
+``x`` across the strobe, and ``b1`` leaves the output only when ``phia``
+rises, after the comparators have decided, because their thresholds move
+with a step of the output common mode under the strobe. Every charge that a switch
 leaves on ``x`` or ``t1`` is taken at vcm and so does not depend on the
 signal.
 

@@ -24,7 +24,40 @@ digital correction uses from then on, so the ramp's linearity does not enter.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit transistors, passives and
+standard cells, with estimated wire loads), in the sign-off run of
+2026-12-20 (`signoff run signoff/davric.toml` from `.ci/run` on a fresh
+clone). No block is drawn yet, so nothing here is from an extracted layout,
+and the behavioural model is not written yet.
+
+| Row | Limit | tt | ss | ff | Met |
+|---|---|---|---|---|---|
+| code_error_typ, code error at DC after calibration | within 1 LSB at tt | -0.083 LSB | | | yes |
+| code_error, same, every corner | within 1.5 LSB | -0.083 LSB | no value | -0.101 LSB | no, listed |
+| power while converting | at most 1 mW at tt | 0.182 mW | | (0.246 mW) | yes |
+| beta, calibrated weight (no limit) | | 0.50048 | none | 0.50026 | |
+| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.031 LSB | no value | +0.063 LSB | no, listed |
+| transition DNL with beta 0.5 (no limit) | | +0.125 LSB | no value | +0.125 LSB | |
+| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C | | 0.021 LSB (0 C), 0.012 LSB (70 C) | | yes |
+| pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | 80.2 deg | 71.0 deg | 79.5 deg | yes |
+| pm_cm, lowest of the same four | at least 45 deg, 0 and 70 C | 87.3 deg | 88.8 deg | 87.1 deg | yes |
+| startup, bias and output common mode settled | at most 50 us | 9.8 us | 10.9 us | 19.0 us | yes |
+
+Code errors are the worst of eight levels from -0.72 V to +0.73 V, with
+gain and offset removed by a least-squares line, on `dout` with
+`dout_fine`. Each figure of a row with two temperatures is the lower one.
+The converter bench took 53 min at tt and 49 min at ff in that run, with
+six long benches sharing eight cores. At ss calibration did not finish, so
+the converter and transitions benches ran on for SS_TIME and gave no value.
+In clock 1 the output common mode stepped under the strobe and moved the
+first decision's thresholds to about -0.25 V, below the ramp's start. The
+clock generator has been changed since, so that the step comes after the
+strobe, and that change has not yet had a converter run at ss.
+
+The settling, loop-gain and transition rows are specified on the extracted
+MDAC and are met here on the schematic only. The rows and parts that are
+not met or not built yet are listed in signoff/pending, which `.ci/run`
+prints.
 
 ## Use
 
