@@ -150,4 +150,7 @@ First decision's thresholds wide at ss
    was still on ``x``, which stepped the output common mode down by
    35 mV just as the strobe rose, and the threshold pairs moved with it.
    ``b1`` now stays on the output through the non-overlap and leaves it
-   as ``phia`` rises, 5.2 ns after the strobe at ss (clkgen bench).
+   as ``phia`` rises, 5.2 ns after the strobe at ss (clkgen bench). The
+   same 80 us run at ss with that clkgen saw -1 at -0.244 V and the flip
+   at -0.212 V, and the forced conversions began. A whole converter run
+   at ss has not been made with it yet.

@@ -48,7 +48,8 @@ gain and offset removed by a least-squares line, on `dout` with
 `dout_fine`. Each figure of a row with two temperatures is the lower one.
 The converter bench took 53 min at tt and 49 min at ff in that run, with
 six long benches sharing eight cores. At ss calibration did not finish, so
-the converter and transitions benches ran on for SS_TIME and gave no value.
+the converter and transitions benches ran until signoff stopped them at their
+120-minute limit, and gave no value.
 In clock 1 the output common mode stepped under the strobe and moved the
 first decision's thresholds to about -0.25 V, below the ramp's start. The
 clock generator has been changed since, so that the step comes after the
