@@ -126,8 +126,8 @@ Calibrated weight 0.36 % low
    the first decision's step, which calibration measures, differed from
    the back end's. ``s_t1x`` now falls with the early phase, 1.6 ns
    (ff) to 3.6 ns (ss) before the DAC opens (clkgen bench). In the
-   sign-off run of 2026-12-20 the converter calibrated to 0.50048 at tt
-   and its worst code error was -0.083 LSB.
+   sign-off run of 2026-12-20 on commit 994a75c the converter calibrated
+   to 0.50048 at tt and its worst code error was -0.083 LSB.
 
 Comparator thresholds moved in clock 1
    The first fix for the calibrated weight let ``t1`` leave ``x`` at the
@@ -152,5 +152,7 @@ First decision's thresholds wide at ss
    ``b1`` now stays on the output through the non-overlap and leaves it
    as ``phia`` rises, 5.2 ns after the strobe at ss (clkgen bench). The
    same 80 us run at ss with that clkgen saw -1 at -0.244 V and the flip
-   at -0.212 V, and the forced conversions began. A whole converter run
-   at ss has not been made with it yet.
+   at -0.212 V, and the forced conversions began. In the sign-off run of
+   2026-12-20 on commit 0ec294e calibration finished at every corner
+   (beta 0.50031 at ss), the worst code error at ss was -0.038 LSB and
+   the transition DNL -0.047 LSB.

@@ -26,18 +26,21 @@ digital correction uses from then on, so the ramp's linearity does not enter.
 
 Every figure below comes from the schematic (kit transistors, passives and
 standard cells, with estimated wire loads), in the sign-off run of
-2026-12-20 (`signoff run signoff/davric.toml` from `.ci/run` on a fresh
-clone). No block is drawn yet, so nothing here is from an extracted layout,
-and the behavioural model is not written yet.
+2026-12-20 on commit 0ec294e (`signoff run signoff/davric.toml` from
+`.ci/run` on a fresh clone, CI=true, empty HOME; it ended SIGNOFF OPEN, with
+only the rows of signoff/pending open). No block is drawn yet, so nothing
+here is from an extracted layout, and the behavioural model is not written
+yet.
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| code_error_typ, code error at DC after calibration | within 1 LSB at tt | -0.083 LSB | | | yes |
-| code_error, same, every corner | within 1.5 LSB | -0.083 LSB | no value | -0.101 LSB | no, listed |
-| power while converting | at most 1 mW at tt | 0.182 mW | | (0.246 mW) | yes |
-| beta, calibrated weight (no limit) | | 0.50048 | none | 0.50026 | |
-| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.031 LSB | no value | +0.063 LSB | no, listed |
-| transition DNL with beta 0.5 (no limit) | | +0.125 LSB | no value | +0.125 LSB | |
+| code_error_typ, code error at DC after calibration | within 1 LSB at tt | -0.109 LSB | | | yes |
+| code_error, same, every corner | within 1.5 LSB | -0.109 LSB | -0.038 LSB | +0.064 LSB | yes |
+| power while converting | at most 1 mW at tt | 0.182 mW | (0.145 mW) | (0.246 mW) | yes |
+| beta, calibrated weight (no limit) | | 0.50047 | 0.50031 | 0.50026 | |
+| converter bench run time (no limit) | | 53 min | 59 min | 51 min | |
+| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.031 LSB | -0.047 LSB | +0.063 LSB | yes |
+| transition DNL with beta 0.5 (no limit) | | +0.125 LSB | +0.063 LSB | +0.125 LSB | |
 | settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C | | 0.021 LSB (0 C), 0.012 LSB (70 C) | | yes |
 | pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | 80.2 deg | 71.0 deg | 79.5 deg | yes |
 | pm_cm, lowest of the same four | at least 45 deg, 0 and 70 C | 87.3 deg | 88.8 deg | 87.1 deg | yes |
@@ -46,14 +49,19 @@ and the behavioural model is not written yet.
 Code errors are the worst of eight levels from -0.72 V to +0.73 V, with
 gain and offset removed by a least-squares line, on `dout` with
 `dout_fine`. Each figure of a row with two temperatures is the lower one.
-The converter bench took 53 min at tt and 49 min at ff in that run, with
-six long benches sharing eight cores. At ss calibration did not finish, so
-the converter and transitions benches ran until signoff stopped them at their
-120-minute limit, and gave no value.
-In clock 1 the output common mode stepped under the strobe and moved the
-first decision's thresholds to about -0.25 V, below the ramp's start. The
-clock generator has been changed since, so that the step comes after the
-strobe, and that change has not yet had a converter run at ss.
+Power at ss and ff is in brackets because the specification states it at
+tt only. The beta printed by the transitions bench at ss was 0.50032 (its
+own calibration run). Run times in that run, with six long benches sharing
+eight cores: the converter bench took 53 min at tt, 59 min at ss and 51 min
+at ff; the transitions bench 57, 61 and 54 min. The whole of `.ci/run` took
+62 min.
+
+During the converter and transitions runs ngspice prints "XSPICE time is
+behind vtime" from the controller's d_cosim instance, 75 to 323 times a
+run. Each message prints both times, and the Verilator side was ahead of
+the analog one by at most 9 ps in that run (counted from the run logs), against the
+100 ns half period of the 5 MHz clock and the smallest clkgen timing margin of 0.50 ns (b3 meeting
+the output after the input lets go, at ff, in the clkgen bench).
 
 The settling, loop-gain and transition rows are specified on the extracted
 MDAC and are met here on the schematic only. The rows and parts that are
