@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan of Davric was read against the specification before any circuit was
-drawn, by working concrete cases through it by hand and with short arithmetic
-scripts. Each finding below names the case that failed, its severity, the fix
-that the design carries, and the test or run that covers it. The column
-"Covered" says whether that test or run exists in the project now.
+The plan of Davric went through a design review before any circuit was
+drawn. By that review's own account (Design review of the plan, opening
+section), the cases were worked through the plan with arithmetic and short
+scripts, and no circuit was simulated. Each finding below restates a case
+that failed, its severity, the fix that the design carries, and the test or
+run that covers it. The column "Covered" says whether that test or run
+exists in the project now.
 
 Findings on the plan
 --------------------
@@ -119,7 +121,13 @@ Findings on the plan
 Second reading
 --------------
 
-A second reading of the plan found three more cases.
+A second reading of the plan and the specification, again with no
+simulation, gave three more cases. The first and third are fixed: the
+controller RTL test runs the start-up wait and a search that never leaves
+zero, and the loop-gain bench runs all four configurations. The third case
+held: at ss and 0 C the clock 1 hold margin was 71.0 deg against 97.0 deg
+in amplify (sign-off run of 2026-12-20 on commit 0ec294e). The second waits
+for the MDAC layout.
 
 .. list-table::
    :header-rows: 1
