@@ -57,16 +57,13 @@ xstrobe phih idle vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_2
 * outside clock 0 the idle reset is held on and does not follow the phases
 xgreset phih phia_early sample_n idle vss vss vdd vdd reset_n sky130_fd_sc_hd__o31ai_1
 xgt1vcm m_resamp phih_early s_reset vss vss vdd vdd t1vcm_n sky130_fd_sc_hd__a21oi_1
-* t1 leaves x on the early phase, before the DAC switches open, so their charge stays off x.
-* in clock 1 it stays on x from phih until clk rises: switched at the fall of phih, it dipped
-* the output common mode by 60 mV under the strobe and moved the comparator thresholds
+* t1 leaves x on the early phase, before the DAC opens, to keep that switch charge off x.
+* in clock 1 it stays on x across the strobe, because a common-mode step there moves the thresholds
 xgt1x amp phia_early first clk_n first phih vss vss vdd vdd t1x_n sky130_fd_sc_hd__a222oi_1
 xgb3vcm phih sample_n idle vss vss vdd vdd b3vcm_n sky130_fd_sc_hd__o21ai_1
 xgb1vcm amp phia_dac dac_z s_b3vcm vss vss vdd vdd b1vcm_n sky130_fd_sc_hd__a31oi_1
 xgsamp sample phia vss vss vdd vdd samp_n sky130_fd_sc_hd__nand2_1
-* in clock 1 b1 also stays on the output through the non-overlap and leaves it as phia rises:
-* leaving at the fall of phih, with t1 on x, it stepped the output common mode by 35 mV under
-* the strobe and moved the first decision's thresholds by 45 mV at ss
+* in clock 1 b1 stays on the output until phia rises, after the strobe, for the same reason
 xgb1outh first m_resamp phih vss vss vdd vdd b1out_hold_n sky130_fd_sc_hd__o21ai_1
 xgb1outgap first clk_n phia_b vss vss vdd vdd b1out_gap_n sky130_fd_sc_hd__nand3_1
 xgb1out b1out_hold_n b1out_gap_n vss vss vdd vdd b1out sky130_fd_sc_hd__nand2_1
@@ -77,9 +74,10 @@ xb3outdly idle vss vss vdd vdd b3out_n sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * switch drivers
 * each control comes from its active-low node through one inverter and its complement through
-* a second, 0.1 to 0.2 ns later. the mdac switch gates load about 1.5 fF per um of width:
-* inv_2 drives the nets up to 80 fF (the 20/40 um switches and the four reset pairs),
-* inv_1 the small ones (b3vcm 4/8 um, the nmos side of the DAC)
+* a second, 0.1 to 0.2 ns later. b1out is active high, so its complement comes first.
+* the mdac switch gates load about 1.5 fF per um of width: inv_2 drives the nets up to 80 fF
+* (the 20/40 um switches and the four reset pairs), inv_1 the small ones (b3vcm 4/8 um,
+* the nmos side of the DAC)
 xdreset reset_n vss vss vdd vdd s_reset sky130_fd_sc_hd__inv_2
 xdresetb s_reset vss vss vdd vdd s_reset_b sky130_fd_sc_hd__inv_2
 xdt1vcm t1vcm_n vss vss vdd vdd s_t1vcm sky130_fd_sc_hd__inv_1

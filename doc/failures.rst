@@ -89,7 +89,7 @@ Delay chains too costly to simulate
    are now RC sections of high-resistance poly and MIM capacitor, each
    squared up by one inverter, and the mode and switch logic lost its
    cross-coupled keepers: 53 cells and 288 transistors. The non-overlap is
-   2.16 ns at ff and 4.59 ns at ss (clkgen bench).
+   2.16 ns at ff and 4.59 ns at ss (clkgen bench on commit 66f446b).
 
 DAC select glitch at the end of the amplify phase
    The controller's DAC select followed its forcing registers, which
@@ -104,7 +104,7 @@ DAC select glitch at the end of the amplify phase
 DAC phase early at ff
    With a 38 kohm section ``phia_dac`` rose 4.41 ns after ``phih`` fell
    at ff, under the 5 ns of the timing plan. The section is 52 kohm now:
-   5.15 ns at ff, 9.70 ns at ss (clkgen bench).
+   5.15 ns at ff, 9.70 ns at ss (clkgen bench on commit 66f446b).
 
 Two d_cosim instances in one deck
    ngspice 45 crashed (segmentation fault) with two d_cosim instances in
@@ -117,17 +117,17 @@ Two d_cosim instances in one deck
 Calibrated weight 0.36 % low
    The first converter run at tt calibrated to beta = 0.49823, while the
    codes of its DC levels fitted best near 0.5004, and the code error
-   reached -1.19 LSB near a transition of d(2). The DAC switches opened
-   one gate delay before ``t1`` left ``x``, so for a moment C1's bottom
-   plate floated with its top plate still in the loop, and the DAC
-   switch's charge moved the output. That charge depends on the decision
-   (a 24 um pmos on one side, an 8 um nmos on the other), and in clock 1
-   the ``first`` latch held ``t1`` on ``x`` half a nanosecond longer, so
-   the first decision's step, which calibration measures, differed from
-   the back end's. ``s_t1x`` now falls with the early phase, 1.6 ns
-   (ff) to 3.6 ns (ss) before the DAC opens (clkgen bench). In the
-   sign-off run of 2026-12-20 on commit 994a75c the converter calibrated
-   to 0.50048 at tt and its worst code error was -0.083 LSB.
+   reached -1.19 LSB near a transition of d(2). The DAC switches opened one
+   gate delay before ``t1`` left ``x``, so for a moment C1's bottom plate
+   floated with its top plate still in the loop, and the DAC switch's
+   charge moved the output. That charge depends on the decision (a 24 um
+   pmos on one side, an 8 um nmos on the other), and in clock 1 the
+   ``first`` latch held ``t1`` on ``x`` half a nanosecond longer, so the
+   first decision's step, which calibration measures, differed from the
+   back end's. ``s_t1x`` now falls with the early phase, 1.6 ns (ff) to 3.6
+   ns (ss) before the DAC opens (clkgen bench on commit 66f446b). In the
+   sign-off run of 2026-12-20 on commit 994a75c the converter calibrated to
+   0.50048 at tt and its worst code error was -0.083 LSB.
 
 Comparator thresholds moved in clock 1
    The first fix for the calibrated weight let ``t1`` leave ``x`` at the
@@ -141,18 +141,18 @@ Comparator thresholds moved in clock 1
    rises, and still leaves it before the DAC opens.
 
 First decision's thresholds wide at ss
-   In the sign-off run of 2026-12-20 calibration finished at tt and ff
-   but not at ss. A run of the same deck to 80 us at ss showed why: the
-   lower search's first conversion held -0.244 V and the comparators
-   still gave 0, so the search never saw the decision on its own side of
-   the transition and waited for a flip that had already passed. In
-   clock 1 ``b1`` left the output at the fall of ``phih`` while ``t1``
-   was still on ``x``, which stepped the output common mode down by
+   In the sign-off run of 2026-12-20 on commit 994a75c calibration finished
+   at tt and ff but not at ss. A run of the same deck to 80 us at ss showed
+   why: the lower search's first conversion held -0.244 V and the
+   comparators still gave 0, so the search never saw the decision on its
+   own side of the transition and waited for a flip that had already
+   passed. In clock 1 ``b1`` left the output at the fall of ``phih`` while
+   ``t1`` was still on ``x``, which stepped the output common mode down by
    35 mV just as the strobe rose, and the threshold pairs moved with it.
-   ``b1`` now stays on the output through the non-overlap and leaves it
-   as ``phia`` rises, 5.2 ns after the strobe at ss (clkgen bench). The
-   same 80 us run at ss with that clkgen saw -1 at -0.244 V and the flip
-   at -0.212 V, and the forced conversions began. In the sign-off run of
-   2026-12-20 on commit 0ec294e calibration finished at every corner
-   (beta 0.50031 at ss), the worst code error at ss was -0.038 LSB and
-   the transition DNL -0.047 LSB.
+   ``b1`` now stays on the output through the non-overlap and leaves it as
+   ``phia`` rises, 5.2 ns after the strobe at ss (clkgen bench on commit
+   66f446b). The same 80 us run at ss with that clkgen saw -1 at -0.244 V
+   and the flip at -0.212 V, and the forced conversions began. In the
+   sign-off run of 2026-12-20 on commit 0ec294e calibration finished at
+   every corner (beta 0.50031 at ss), the worst code error at ss was -0.038
+   LSB and the transition DNL -0.047 LSB.

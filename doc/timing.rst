@@ -24,8 +24,10 @@ Phases
 transistor level. Each delay is a poly resistor and a MIM capacitor squared
 up by an inverter: 2.1 ns for the non-overlap and the early lead, and a
 longer section for ``phia_dac``. The clkgen bench (clkgen alone, the switch
-gates as lumped loads) printed, in ``signoff sim signoff/davric.toml clkgen``
-at each corner:
+gates as lumped loads) printed the figures below in
+``signoff sim signoff/davric.toml clkgen`` on the schematic of commit
+66f446b, at each corner. Its devices and nets have not changed since, and a run at tt
+on 2026-12-20 gave the same tt row.
 
 ====== =========== ========== ============ ============ ============ ========== ===========
 Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves  b1 leaves
@@ -120,8 +122,8 @@ floats while its top plate is still on ``x`` moves the output by the DAC
 switch's charge, which differs for each decision. In clock 1 ``t1`` stays on
 ``x`` across the strobe, and ``b1`` leaves the output only when ``phia``
 rises, after the comparators have decided, because their thresholds move
-with a step of the output common mode under the strobe. Every charge that a switch
-leaves on ``x`` or ``t1`` is taken at vcm and so does not depend on the
+with a step of the output common mode under the strobe. Every charge that
+a switch leaves on ``x`` or ``t1`` is taken at vcm and so does not depend on the
 signal.
 
 Comparators and decisions

@@ -61,7 +61,8 @@ behind vtime" from the controller's d_cosim instance, 75 to 323 times a
 run. Each message prints both times, and the Verilator side was ahead of
 the analog one by at most 9 ps in that run (counted from the run logs), against the
 100 ns half period of the 5 MHz clock and the smallest clkgen timing margin of 0.50 ns (b3 meeting
-the output after the input lets go, at ff, in the clkgen bench).
+the output after the input lets go, at ff, in the clkgen bench on commit
+66f446b).
 
 The settling, loop-gain and transition rows are specified on the extracted
 MDAC and are met here on the schematic only. The rows and parts that are
