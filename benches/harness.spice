@@ -1,15 +1,7 @@
 * converter harness shared by the converter and transitions benches
 * supply and board references
 vdd vdd 0 {vdd}
-vrefp refp_src 0 1.3
-vrefn refn_src 0 0.5
-vvcm vcm_src 0 0.9
-rrefp refp_src refp 100
-rrefn refn_src refn 100
-rvcm vcm_src vcm 100
-crefp refp 0 100n
-crefn refn 0 100n
-cvcm vcm 0 100n
+.include $ROOT/benches/board.spice
 
 * clock and reset
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)

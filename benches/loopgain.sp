@@ -6,15 +6,7 @@ MDAC differential and common-mode loop gain in each switch configuration
 
 * supplies and references
 vdd vdd 0 {vdd}
-vrefp refp_src 0 1.3
-rrefp refp_src refp 100
-crefp refp 0 100n
-vrefn refn_src 0 0.5
-rrefn refn_src refn 100
-crefn refn 0 100n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
-cvcm vcm 0 100n
+.include $ROOT/benches/board.spice
 
 xbias vdd 0 nbias ncas pcas pbias pramp bias
 
@@ -30,7 +22,7 @@ xcaps vdd 0 xp xn outp outn inp inn refp refn vcm
 + s_samp s_samp_b s_b3out s_b3out_b s_b1out s_b1out_b s_dp s_dp_b s_dn s_dn_b mdac_caps
 
 * sub-ADC load, strobe held as in each phase
-xladder refp refn th_hi th_lo ladder
+xladder 0 refp refn th_hi th_lo ladder
 xcmphi vdd 0 outp outn th_hi th_lo strobe cmp_hi cmp_hi_b comparator
 xcmplo vdd 0 outp outn th_lo th_hi strobe cmp_lo cmp_lo_b comparator
 ccmp_hi cmp_hi 0 10f

@@ -3,15 +3,7 @@ MDAC residue settling after a full-scale DAC step, both signs
 * supplies and references
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-vrefp refp_src 0 1.3
-rrefp refp_src refp 100
-crefp refp 0 100n
-vrefn refn_src 0 0.5
-rrefn refn_src refn 100
-crefn refn 0 100n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
-cvcm vcm 0 100n
+.include $ROOT/benches/board.spice
 rvinp vcm vinp 100
 rvinn vcm vinn 100
 vcal cal 0 0
@@ -19,7 +11,7 @@ vcal cal 0 0
 .include $ROOT/cells/mdac.spice
 
 xbias vdd 0 nbias ncas pcas pbias pramp bias
-xladder refp refn th_hi th_lo ladder
+xladder 0 refp refn th_hi th_lo ladder
 xinp vdd 0 vinp vcm inp s_samp cal input_switch
 xinn vdd 0 vinn vcm inn s_samp cal input_switch
 xmdac vdd 0 xp xn outp outn inp inn refp refn vcm nbias ncas pcas pbias phih phia phih_b phia_b

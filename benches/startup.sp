@@ -8,15 +8,7 @@ vprobe_bias vdd vdd_bias 0
 vprobe_mdac vdd vdd_mdac 0
 
 * board references, present before the supply ramps
-vrefp refp_src 0 1.3
-rrefp refp_src refp 100
-crefp refp 0 100n
-vrefn refn_src 0 0.5
-rrefn refn_src refn 100
-crefn refn 0 100n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
-cvcm vcm 0 100n
+.include $ROOT/benches/board.spice
 .ic v(refp)=1.3 v(refn)=0.5 v(vcm)=0.9
 rinp vcm inp 100
 rinn vcm inn 100
@@ -27,7 +19,7 @@ xbias vdd_bias 0 nbias ncas pcas pbias pramp bias
 xmdac vdd_mdac 0 xp xn outp outn inp inn refp refn vcm nbias ncas pcas pbias phih phia phih_b phia_b
 + s_reset s_reset_b s_t1vcm s_t1vcm_b s_t1x s_t1x_b s_b3vcm s_b3vcm_b s_b1vcm s_b1vcm_b
 + s_samp s_samp_b s_b3out s_b3out_b s_b1out s_b1out_b s_dp s_dp_b s_dn s_dn_b mdac
-xladder refp refn th_hi th_lo ladder
+xladder 0 refp refn th_hi th_lo ladder
 xcmphi vdd 0 outp outn th_hi th_lo strobe cmp_hi cmp_hi_b comparator
 xcmplo vdd 0 outp outn th_lo th_hi strobe cmp_lo cmp_lo_b comparator
 ccmp_hi cmp_hi 0 10f

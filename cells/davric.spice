@@ -9,7 +9,7 @@
 
 * bias and references
 xbias vdd vss nbias ncas pcas pbias pramp bias
-xladder refp refn th_hi th_lo ladder
+xladder vss refp refn th_hi th_lo ladder
 
 * input and ramp
 xinp vdd vss vinp ramp sp s_samp cal input_switch

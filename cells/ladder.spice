@@ -1,16 +1,15 @@
-.subckt ladder refp refn th_hi th_lo
+.subckt ladder vss refp refn th_hi th_lo
 
 * eight equal units of 10 kohm, 3:2:3, 10 uA from the references
 * separate instances so the units vary apart and the head resistance cancels in the ratio
-* bodies go to refn because the cell has no ground port, and refn is a quiet low-impedance node
-xr1 refp top1 refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr2 top1 top2 refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr3 top2 th_hi refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr4 th_hi mid refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr5 mid th_lo refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr6 th_lo bot1 refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr7 bot1 bot2 refn sky130_fd_pr__res_high_po w=0.69 l=20.1
-xr8 bot2 refn refn sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr1 refp top1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr3 top2 th_hi vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr4 th_hi mid vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr5 mid th_lo vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr6 th_lo bot1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr7 bot1 bot2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
+xr8 bot2 refn vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 
 * tap decoupling, 3 pF each
 * the threshold pairs pull the taps down at each strobe while the ota holds the signal inputs,
