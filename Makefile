@@ -3,11 +3,12 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/davric.toml
 
-.PHONY: all gmid libs typ transitions test clean
+.PHONY: all gmid libs typ transitions crossings supply_ramp mismatch test clean
 
 all: libs
 
 -include rtl/rtl.mk
+include layout/layout.mk
 
 libs: build/davric_ctrl.so
 
@@ -23,6 +24,16 @@ transitions: libs
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim $(CONFIG) transitions --corner $(CORNER); status=$$?; \
 	echo "transitions bench run time at $(CORNER): $$(( $$(date +%s) - start )) s"; exit $$status
+
+# long runs kept out of CI (benches/outside.toml), on the extracted MDAC
+supply_ramp: libs merged
+	$(SIGNOFF) sim benches/outside.toml supply_ramp --corner tt --out build/sim/supply_ramp
+
+mismatch: libs merged
+	$(SIGNOFF) sim benches/outside.toml transitions --corner tt --out build/sim/mismatch
+
+crossings: libs layout
+	$(PYTHON) scripts/crossings.py
 
 test: libs
 	$(PYTHON) -m pytest -q tests

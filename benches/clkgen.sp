@@ -27,18 +27,18 @@ cl_reset s_reset 0 50f
 cl_reset_b s_reset_b 0 100f
 cl_t1vcm s_t1vcm 0 25f
 cl_t1vcm_b s_t1vcm_b 0 50f
-cl_t1x s_t1x 0 60f
-cl_t1x_b s_t1x_b 0 120f
+cl_t1x s_t1x 0 90f
+cl_t1x_b s_t1x_b 0 180f
 cl_b3vcm s_b3vcm 0 12f
 cl_b3vcm_b s_b3vcm_b 0 24f
 cl_b1vcm s_b1vcm 0 60f
 cl_b1vcm_b s_b1vcm_b 0 120f
 cl_samp s_samp 0 60f
 cl_samp_b s_samp_b 0 120f
-cl_b3out s_b3out 0 60f
-cl_b3out_b s_b3out_b 0 120f
-cl_b1out s_b1out 0 60f
-cl_b1out_b s_b1out_b 0 120f
+cl_b3out s_b3out 0 90f
+cl_b3out_b s_b3out_b 0 180f
+cl_b1out s_b1out 0 90f
+cl_b1out_b s_b1out_b 0 180f
 cl_dp s_dp 0 15f
 cl_dp_b s_dp_b 0 40f
 cl_dn s_dn 0 15f

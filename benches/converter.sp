@@ -4,11 +4,15 @@ converter: calibration and eight DC levels on transistors
 .model davric_ctrl d_cosim(simulation="$ROOT/build/davric_ctrl.so" delay=10p)
 
 .param x0=-0.72 x1=-0.53 x2=-0.31 x3=-0.12 x4=0.09 x5=0.28 x6=0.51 x7=0.73
+* the supply stands from the start; reset ends at 250 ns and the start wait is skipped
+.param supply_start={vdd} supply_rise=10u release=250n skip_wait=1
 .param mode=0
 .include $ROOT/benches/harness.spice
 
 .control
 set num_threads=1
+* trtol is left at the 1 that ngspice sets for XSPICE devices. With option xtrtol=7 the
+* clkgen mode latches flipped as phia rose, and the calibrated beta moved by 4e-4.
 save time v(diff) v(vdd) i(vdd) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(vcm_src) i(vvcm) v(cal_busy) v(done_late)
 stop when v(done_late) > 0.5
 tran 5n 600u

@@ -1,12 +1,12 @@
 * converter harness shared by the converter and transitions benches
-* supply and board references
-vdd vdd 0 {vdd}
+* supply and board references; the supply rises from supply_start over supply_rise
+vdd vdd 0 pwl(0 {supply_start} {supply_rise} {vdd})
 .include $ROOT/benches/board.spice
 
 * clock and reset
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
+vrst rst_src 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rrst rst_src rst_n 50
 vpairs pairs 0 0
 
@@ -39,16 +39,19 @@ bdone done 0 v = v(count) > ({mode} > 0.5 ? 11.5 : 7.5) ? 1 : 0
 * the run stops 280 ns after the last dout_valid rises, once it has fallen again
 rdone done done_late 1k
 cdone done_late 0 400p
-bfc1 fc1 0 v = {mode} > 0.5 && v(a_started) > 0.5 ? {vdd} : 0
 bfv1 fv1 0 v = v(upper) > 0.5 && v(high) > 0.5 ? {vdd} : 0
 bfv0 fv0 0 v = v(upper) > 0.5 || v(high) > 0.5 ? {vdd} : 0
-vfc3 fc3 0 0
-vfc2 fc2 0 0
-vfc0 fc0 0 0
+
+* With skip_wait, test_force_cycle holds 15 until calibration ends, which makes the
+* controller skip its start wait: the run starts from an operating point, where the bias
+* has already settled. Afterwards it is 2 in transitions mode and 0 in converter mode.
+bfc3 fc3 0 v = {skip_wait} > 0.5 && v(a_started) < 0.5 ? {vdd} : 0
+bfc2 fc2 0 v = v(fc3)
+bfc1 fc1 0 v = {mode} > 0.5 ? {vdd} : v(fc3)
+bfc0 fc0 0 v = v(fc3)
 
 * input levels, differential volts, through 100 ohm each side
-bdiff diff 0 v = v(index) < 0.5 ? {x0} : v(index) < 1.5 ? {x1} : v(index) < 2.5 ? {x2} : v(index) < 3.5 ? {x3} :
-+ v(index) < 4.5 ? {x4} : v(index) < 5.5 ? {x5} : v(index) < 6.5 ? {x6} : {x7}
+bdiff diff 0 v = pwl(v(index), 0, {x0}, 1, {x1}, 2, {x2}, 3, {x3}, 4, {x4}, 5, {x5}, 6, {x6}, 7, {x7}, 8, {x7})
 bvinp vinp_src 0 v = 0.9 + v(diff) / 2
 bvinn vinn_src 0 v = 0.9 - v(diff) / 2
 rvinp vinp_src vinp 100

@@ -297,3 +297,29 @@ def code_from_digits(digits, beta):
     if not digits or any(d not in (-1, 0, 1) for d in digits):
         raise RecordError("digits must be -1, 0 or +1")
     return (sum(d * beta ** k for k, d in enumerate(digits)) + 2) * 256
+
+
+def crossing_times(time, value, level, rising=True):
+    """Every time at which value crosses level in the given direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise RecordError("time and value differ in length")
+    _finite(time, value)
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def high_between(time, value, level, start, stop):
+    """True if value is above level at any recorded point strictly between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise RecordError("time and value differ in length")
+    _finite(time, value)
+    inside = (time > start) & (time < stop)
+    if not np.any(inside):
+        raise RecordError(f"no record between {start:g} and {stop:g} s")
+    return bool(np.any(value[inside] > level))

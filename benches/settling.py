@@ -11,6 +11,7 @@ import measure  # noqa: E402
 
 DELAY = 80e-9
 FINAL_WINDOW = (25e-9, 5e-9)
+NAMES = ("time", "v(outp)", "v(outn)", "v(s_dp)", "v(s_dn)", "v(vdd)")
 
 
 def event(data, control, expected_sign):
@@ -32,18 +33,27 @@ def event(data, control, expected_sign):
     return error / measure.LSB_V, final
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = measure.read_wrdata(folder / "settling.txt")
-    for name in ("time", "v(outp)", "v(outn)", "v(s_dp)", "v(s_dn)", "v(vdd)"):
+def figures(data):
+    """Figures of one run, in the order printed."""
+    for name in NAMES:
         if name not in data:
             raise measure.RecordError(f"settling.txt lacks {name}")
-    errors = {}
+    result = {}
+    errors = []
     for control, sign, label in (("s_dp", -1, "dp"), ("s_dn", 1, "dn")):
-        errors[label], final = event(data, control, sign)
-        print(f"final_{label}_v = {final:.5f}")
-        print(f"error_{label}_lsb = {errors[label]:.4f}")
-    print(f"error_lsb = {max(errors.values()):.4f}")
+        error, final = event(data, control, sign)
+        result[f"final_{label}_v"] = final
+        result[f"error_{label}_lsb"] = error
+        errors.append(error)
+    result["error_lsb"] = max(errors)
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    result = figures(measure.read_wrdata(folder / "settling.txt"))
+    for name, value in result.items():
+        print(f"{name} = {value:.5f}" if name.startswith("final") else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

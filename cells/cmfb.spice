@@ -1,11 +1,11 @@
 .subckt cmfb vdd vss outp outn vcm cmfb phih phia phih_b phia_b pbias
 
-* quiescent sink gate level, a replica of the nbias diode and its mirror
+* quiescent sink gate level, a two-unit replica of the sinks fed from a pbias copy
 * The charge that cs moves every phase lands here, never on the core's nbias, so it can neither
-* disturb the tail current nor start the reference core. A half-width replica sat 20 mV above
-* nbias, because the narrower device has its own threshold, so the units are full size.
-xrefp cmref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xrefn cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* disturb the tail current nor start the reference core. The replica has the sinks' own 2.5 um
+* fingers, because a narrower device has its own threshold (a half-width one sat 20 mV off).
+xrefp cmref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1.5 ad=3.91 as=3.91 pd=27.58 ps=27.58
+xrefn cmref cmref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sense capacitors, 100 fF each against about 55 fF of sink gate on cmfb
 xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -31,8 +31,4 @@ xton_n sn phih outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xton_p sn phih_b outn vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xtcp ap phih cmfb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtcn an phih cmfb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* estimated wire load
-cw_cmfb cmfb vss 3f
-cw_cmref cmref vss 2f
 .ends cmfb

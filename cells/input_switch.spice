@@ -39,7 +39,7 @@ xgoff gate on_b bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 * calibration path
 * the gate is weak near 0.9 V (8 kohm at ss), where the bottom plates already sit at vcm,
-* and 1.5 kohm or less at the ramp levels near the transitions (0.7 and 1.1 V)
+* and up to 1.7 kohm at the ramp levels near the transitions (0.7 and 1.1 V, input_switch bench)
 xaltn vout alt valt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xaltp vout alt_b valt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

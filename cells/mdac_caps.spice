@@ -4,7 +4,9 @@
 
 * Every transmission gate has minimum length and a pmos twice the nmos width. Near 0.9 V at ss,
 * 1.7 V and 0 C neither device is far above threshold, and a 20/40 um gate is about 4 kohm there
-* against about 0.5 kohm at tt.
+* against about 0.5 kohm at tt. The three switches of the clock 1 hold loop (t1x, b3out, b1out)
+* are 30/60 um, because at 20/40 um their resistance with the 0.5 pF capacitors left 63 degrees of
+* margin at ss and 0 C, against 69 at 30/60 um.
 
 * c1p and c3p, 4 units of 125 fF each, top plates first
 xc1p0 t1p b1p sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -25,8 +27,8 @@ xrop_p outp s_reset_b xp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64
 xtvp_n t1p s_t1vcm vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtvp_p t1p s_t1vcm_b vcm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * top plate of c1p to the summing node, inside the amplify loop
-xtxp_n t1p s_t1x xp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtxp_p t1p s_t1x_b xp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtxp_n t1p s_t1x xp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xtxp_p t1p s_t1x_b xp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * bottom plates to vcm, c3p only in reset and c1p also as the DAC's zero inside the amplify loop
 xb3vp_n b3p s_b3vcm vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,10 +41,10 @@ xs3p_p b3p s_samp_b inp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd
 xs1p_n b1p s_samp inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1p_p b1p s_samp_b inp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * bottom plates to the output, inside every hold and amplify loop
-xb3op_n b3p s_b3out outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xb3op_p b3p s_b3out_b outp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xb1op_n b1p s_b1out outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xb1op_p b1p s_b1out_b outp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb3op_n b3p s_b3out outp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xb3op_p b3p s_b3out_b outp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xb1op_n b1p s_b1out outp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xb1op_p b1p s_b1out_b outp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * DAC, where the pmos carries refp (1.3 V) and the nmos refn (0.5 V), 0.3 and 0.2 kohm at ss
 xdpp_n b1p s_dp refp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpp_p b1p s_dp_b refp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -68,8 +70,8 @@ xron_p outn s_reset_b xn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64
 xtvn_n t1n s_t1vcm vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtvn_p t1n s_t1vcm_b vcm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * top plate of c1n to the summing node, inside the amplify loop
-xtxn_n t1n s_t1x xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtxn_p t1n s_t1x_b xn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtxn_n t1n s_t1x xn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xtxn_p t1n s_t1x_b xn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * bottom plates to vcm, c3n only in reset and c1n also as the DAC's zero inside the amplify loop
 xb3vn_n b3n s_b3vcm vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -82,27 +84,13 @@ xs3n_p b3n s_samp_b inn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd
 xs1n_n b1n s_samp inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1n_p b1n s_samp_b inn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * bottom plates to the output, inside every hold and amplify loop
-xb3on_n b3n s_b3out outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xb3on_p b3n s_b3out_b outn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xb1on_n b1n s_b1out outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xb1on_p b1n s_b1out_b outn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xb3on_n b3n s_b3out outn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xb3on_p b3n s_b3out_b outn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xb1on_n b1n s_b1out outn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xb1on_p b1n s_b1out_b outn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * DAC, where the pmos carries refp (1.3 V) and the nmos refn (0.5 V), 0.3 and 0.2 kohm at ss
 xdpn_n b1n s_dp refn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdpn_p b1n s_dp_b refn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdnn_n b1n s_dn refp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdnn_p b1n s_dn_b refp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* estimated wire load
-cw_xp xp vss 5f
-cw_t1p t1p vss 3f
-cw_b1p b1p vss 5f
-cw_b3p b3p vss 3f
-cw_outp outp vss 5f
-cw_inp inp vss 3f
-cw_xn xn vss 5f
-cw_t1n t1n vss 3f
-cw_b1n b1n vss 5f
-cw_b3n b3n vss 3f
-cw_outn outn vss 5f
-cw_inn inn vss 3f
 .ends mdac_caps

@@ -181,3 +181,97 @@ beta = 1/G, the ladder taps and thresholds, the residue range against
 comparator offsets under 200 mV, input and reference settling through
 100 ohm, the matching of the MIM units (absorbed by beta), power near
 0.55 mW, and the decision-to-DAC timing.
+
+Findings on the first circuit
+-----------------------------
+
+The second round of the review (Design review of the plan, section "Review
+of the first circuit") read the landed converter, one sign-off run of it and
+its first 30 us at tt, and then the plan for the drawn MDAC, mismatch,
+crossings, the model and the controller's flow. Its findings continue the
+numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - 13
+     - The OTA gain at 0.4 V from vcm on each output fell to 62.2 dB at ss,
+       1.7 V and 70 C, against the 67 dB that keeps the residue gain
+       compression under 0.05 %. The model's rows would see ss at 0 C only.
+     - serious
+     - Cascode levels from diode replicas lifted by the core current
+       through high-resistance poly, so that their headroom tracks
+       temperature and process, fold sources at L 1.5 in six units
+       (doc/failures.rst, Amplifier).
+     - The ota_gain_mid and ota_gain_swing rows at every corner, 0 and
+       70 C, on the extracted OTA. The model's INL and SNDR rows at ss
+       across 0 and 70 C come with the model.
+     - ota_gain rows yes; model rows later
+   * - 14
+     - The long benches left no room in CI: 62 min on the developer's
+       machine, 108 min on a fresh clone at the review.
+     - serious
+     - A start-wait skip on test_force_cycle for benches that start from an
+       operating point, a Newton solve in place of the 16-step bisection,
+       shorter sample benches. The real start wait runs in the supply-ramp
+       run and the controller's RTL test.
+     - ci_time in signoff/pending, with each run's figure; each attempt in
+       doc/failures.rst (Simulation time).
+     - listed
+   * - 15
+     - A fault that patched cells/ota.spice alone would leave the extracted
+       OTA unchanged once drawn.
+     - serious
+     - The OTA fault (cascodes at L 0.15) patches the schematic and
+       layout/mdac.py together, and its build remakes the layout and the
+       extracted netlists.
+     - The [[fault]] entry of signoff/davric.toml, aimed at ota_gain_swing.
+     - yes
+   * - 16
+     - The locked settling row could not be judged by a configuration of
+       kind analog that lists only the drawn leaves.
+     - serious
+     - signoff/mdac.toml lists exactly ota, cmfb and mdac_caps, and the
+       settling deck includes the schematics of the undrawn leaves itself.
+     - signoff run signoff/mdac.toml, from .ci/run.
+     - yes
+   * - 17
+     - Clock 1 is switched differently from clocks 2 to 14, so a model fed
+       with first-cycle figures would miss the back end's DAC step.
+     - serious
+     - The mdac_gain bench prints the gain, DAC step and compression of
+       clock 1 and of a back-end clock, one sample a run.
+     - The mdac_gain rows at every corner with samples = 10. The pytest
+       that plants a 1.002 step ratio comes with the model.
+     - rows yes; pytest later
+   * - 18
+     - The transistor benches run the controller with 10 ps of output delay,
+       so no bench sees the race that real cells could lose against
+       clkgen's window.
+     - serious
+     - The controller's flow constrains the mode outputs to clkgen's window
+       and the comparator-to-DAC path to 5 ns, and the benches take the
+       flow's delay.
+     - The flow's slack rows and the converter rows with that delay.
+     - later (with the flow)
+   * - 19
+     - The settling deck's stimulus was a table written by a program that
+       is not in the project.
+     - minor
+     - The step is launched through the real clkgen from a short digital
+       pattern (benches/settling.pattern).
+     - The settling rows, in signoff/mdac.toml and signoff/davric.toml.
+     - yes
+   * - 20
+     - The ladder's poly bodies sat on refn.
+     - minor
+     - The ladder has a vss port and the bodies are on it.
+     - The converter and transitions rows, and comparator_offset.
+     - yes

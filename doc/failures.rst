@@ -36,15 +36,81 @@ OTA gain short at first sizing
    and the branch current is about half the input device current.
 
 OTA gain at full swing, slow corner and hot
-   At ss and 1.7 V the gain at 0.4 V from vcm on each output falls with
-   temperature: 69.3 dB at 27 C, 66.1 dB at 50 C and 62.2 dB at 70 C,
-   against the 67 dB of the plan's budget (not a row of the
-   specification). The pcas level comes from a diode in strong inversion
-   that does not track the cascode in moderate inversion, so the fold
-   source drop grows from 0.22 to 0.27 V and leaves the PMOS cascode
-   0.13 V at a 1.3 V output. Shorter diodes gave 66 dB at 70 C but cost
-   1 to 2 dB elsewhere and were not taken. Open: a cascode bias that
-   tracks temperature.
+   At ss and 1.7 V the gain at 0.4 V from vcm on each output fell with
+   temperature to 62.2 dB at 70 C, against the 67 dB that keeps the
+   residue gain compression under 0.05 %. The ota_gain bench, added for
+   this, read 61.2 dB there on the first circuit. The PMOS side has
+   0.4 V for a fold source and a cascode at a 1.3 V output, both near
+   0.11 to 0.15 V of saturation voltage when hot. Each attempt below is an
+   ``ota_gain`` and ``loopgain`` run on the schematic (``signoff sim
+   --schematic``, 2026-12-20, working tree before commit of this fix):
+
+   1. Cascode levels from diode replicas of the cascodes lifted by the
+      core current through res_high_po (2.4 I R_deg), fold sources still
+      L 1: 64.9 dB at swing and 70 C, and the mid-swing gain fell from
+      75 to 70 dB, because the smaller drop raised the fold sources'
+      output conductance 2.4 times.
+   2. Fold sources at L 2 in seven units: 63.8 dB. The longer sources
+      delivered the diode's full 35 uA, which left 15 uA in the cascodes
+      and took away their headroom.
+   3. Fold sources at L 2 in six units: 70.9 dB at swing, but the clock 1
+      hold margin at ss and 0 C fell from 71 to 62 degrees.
+   4. Fold sources at L 1.5 in six units, the pbias mirror family at
+      L 1.5, 3.4 I R_deg for the PMOS cascode level: 70.9 dB at swing and
+      65.7 degrees. This is the sizing kept, with the changes in the two
+      entries below.
+
+   On the drawn OTA the ota_gain rows read 67.7 dB at swing (ss, 70 C)
+   and at least 73.8 dB at mid swing. At the crossing of ff, 1.7 V and
+   70 C the gain at swing is 64.9 dB (doc/corners.rst), listed in
+   signoff/pending: the fast corner's larger current raises both
+   saturation voltages by 15 to 20 mV at the lowest supply.
+
+Amplifier sized on whole-width devices
+   The OTA was first sized with each device as one wide instance, while
+   the drawing builds every mirror from fingers of its reference diode's
+   width. The kit's models are binned on the finger width, so a 20 um tail
+   is not eight 2.5 um fingers, and the drawn OTA lost 5 dB of loop gain
+   against its schematic (loopgain bench, extracted against schematic,
+   2026-12-20). The schematic now gives every drawn device its finger
+   count (nf), the tail has nine units so that the input pair keeps 19 uA
+   at the tail's 0.2 V drop, and the sinks have four units with a
+   two-unit CMFB reference, which puts the output common mode within
+   7 mV of vcm at every corner.
+
+Phase margin set by the hold-loop switches
+   In clock 1 hold the feedback factor is near 0.9, and at ss, 1.7 V and
+   0 C the 20/40 um switches in that loop (t1x, b3out, b1out) are about
+   4 kohm against 0.5 pF, a pole near the loop's crossover. With the
+   OTA of attempt 4 above the margin there was 63 degrees. The three
+   switches are 30/60 um now: 72 degrees on the schematic and 74.5 on
+   the extracted MDAC (loopgain bench, 2026-12-20), at 0.9 to 1.1 ns more
+   closed-loop time constant in amplify.
+
+Cascode length fault no longer reaches pm_diff
+   The planted fault drew the PMOS cascodes at L 2 to pull the fold pole
+   down and fail pm_diff. On the drawn MDAC the margin is set by the
+   hold-loop switches, not the fold pole: with the cascodes at L 2 and
+   at L 5 in schematic and drawing the lowest pm_diff was 67.1 and 65.6
+   degrees, and a b3out switch of 5/8 um left 64.4 degrees on the
+   schematic (loopgain bench on patched copies, 2026-12-20). The OTA
+   fault is now the cascodes drawn at L 0.15, which the ota_gain swing
+   row catches at every corner (46.9 to 58.0 dB on the patched copy).
+
+Back-end compression on the extracted MDAC
+   At the crossed corners (``make crossings``, 2026-12-20) the mdac_gain
+   bench read the back end's compression at 0.4 V below vcm on each output
+   as -0.60 to -0.87 % on the extracted MDAC, against -0.03 to -0.13 % on
+   the schematic, and clock 1's gain as 1.975 to 1.981 against the back
+   end's 1.986 to 1.990. The gain and step rows still hold with wide room.
+   The cause is not found yet. The model takes both sets of figures from
+   this bench, so the converter's INL will show what it costs.
+
+Residue step when t1 opens
+   In the mdac_gain deck at tt on the schematic (2026-12-20) the residue
+   stepped by about -0.28 mV at a 0.2 V output at the end of amplify, as
+   t1 left x and its charge reached the summing node. The step depends on
+   the signal, so calibration takes out only its linear part. Open.
 
 Switches dead near vcm at the slow corner
    A transmission gate of 2 and 4 um was 45 kohm at 0.9 V at ss, 1.7 V,
@@ -78,6 +144,33 @@ Start-up bench never settled
    With trapezoidal integration the probe currents rang by 6 %, so the
    1 % band was never met (100.1 us). The start-up bench integrates with
    Gear's method.
+
+Layout
+------
+
+Input pair dummies seen by LVS
+   The first drawing of the OTA gave the common-centroid pair's end
+   dummies their own gate, so LVS found devices that the schematic does
+   not hold. The dummies now have gate, source and drain on the tail, so
+   they are off and LVS drops them as it does any such device.
+
+Summing-node wiring
+   The first placement of mdac_caps ran the top plates of C1 and C3 to the
+   OTA inputs around the switch rows, and the extraction put 122.8 fF of
+   wiring on xp. Shorter top-plate straps with the summing-node switches
+   next to the array brought it to 96.7 fF, which the feedback factor and
+   the settling row on the extracted MDAC include.
+
+Long benches on the raw extraction
+   Magic extracts each finger of a drawn device as its own transistor (the
+   OTA's 12 devices became 55, mdac_caps' 48 became 168), and a 20 us
+   piece of the converter took 1,218 s against about 810 s on the
+   schematic. layout/merge.py joins the parallel fingers of each device
+   into one instance with its finger count, and the same piece took
+   774 s. The merged OTA reads 0.6 dB more gain at swing (ss, 70 C) than
+   the raw one, because the kit's corner threshold term is computed from
+   the whole width of an instance. signoff/mdac.toml judges the raw
+   extraction and signoff/davric.toml the merged one.
 
 Clock generator and benches
 ---------------------------
@@ -156,3 +249,85 @@ First decision's thresholds wide at ss
    sign-off run of 2026-12-20 on commit 0ec294e calibration finished at
    every corner (beta 0.50031 at ss), the worst code error at ss was -0.038
    LSB and the transition DNL -0.047 LSB.
+
+Mode latches and the solver's timestep control
+   The converter and transitions decks were tried with ``option xtrtol=7``,
+   which stops ngspice from cutting trtol to 1 for the whole circuit
+   because of the XSPICE devices. On the first 30 us at tt it ran 2.1 times
+   faster, but in a whole transitions run at tt the calibrated beta moved
+   from 0.50048 to 0.50085 and the worst transition DNL from -0.031 to
+   -0.156 LSB, and the converter run at tt did not finish calibrating in
+   120 min. With the looser control the clkgen mode latches flipped as
+   ``phia`` rose. Both decks keep the default.
+
+First conversion lost in the mdac_gain deck
+   At reltol 1e-3 the mdac_gain deck's first conversion held 0.389 V after
+   clock 1 for a 0.4 V input, about half the residue, so the post script
+   found it 843 mV off the residue line (tt, schematic, 2026-12-21). At
+   3e-4 and 1e-4 every conversion lies on the line, and the deck runs at
+   3e-4.
+
+Simulation time
+---------------
+
+``.ci/run`` took 62 min on this machine for commit 0ec294e, 108 min on a
+fresh clone at the review, and the CI run of commit ba64956 did not end
+within its 120 min. The aim is 45 min here, so that a machine 1.7 times
+slower still lands it, and ci_time stays in signoff/pending until
+``.ci/run`` is under 30 min. Each attempt below names its run.
+
+1. Profile of the converter bench at tt on the schematic (one ngspice run
+   stopped at each event, 2026-12-20, with other runs sharing the
+   machine). CPU and simulated time of each part: start wait 822 s for
+   51.3 us, lower search 263 s for 8.4 us, lower forced conversions 784 s
+   for 35.6 us, upper search 514 s for 20.4 us, upper forced conversions
+   934 s for 35.6 us, bisection solve 755 s for 47.6 us, the eight levels
+   749 s for 31.5 us. The idle parts cost about two thirds of the active
+   ones per us, because clkgen and the switched-capacitor CMFB run on
+   every clock.
+2. Start-wait skip and Newton solve. test_force_cycle held at 15 on the
+   first clock after reset skips the 256-clock wait in benches that start
+   from an operating point, and three Newton steps on the same polynomial
+   replace the 16-step bisection, bit for bit with the Python reference in
+   the RTL tests. Calibration ends at 133.9 us instead of 198.9 us. The
+   whole converter run at tt took 4,859 s of CPU on a loaded machine
+   (beta 0.50047, worst code error -0.137 LSB) and the transitions run
+   5,414 s (beta 0.50048, worst DNL -0.031 LSB).
+3. A 20 ns instead of a 5 ns step given to tran: the same figures and no
+   gain in time (5,699 s against 4,859 s for the converter, under
+   different loads).
+4. ``option xtrtol=7``: not kept (Mode latches and the solver's timestep
+   control, above).
+5. The merged extraction (Layout, above): 774 s against 1,218 s on the raw
+   extraction for a 20 us piece.
+6. The mdac_gain deck, 30 runs a CI at 263 s each at tt. reltol 3e-4
+   instead of 1e-4 took 202 s at tt and moved the gains by 2e-4 and the
+   step ratio by 0.002 %, and it is kept (193 s at ff on the extracted
+   MDAC). Three idle clocks before the first sample instead of eight
+   saved another 40 s at tt, but at ff the two conversions of x = 0.4 V
+   were held 112 uV apart in clock 1, so the common-mode loop had not
+   settled, and the eight clocks stay. reltol 1e-3 lost the first
+   conversion, and ``option chgtol=1e-13`` (157 s) moved the step ratio by
+   0.04 %, which the rows cannot afford. Runs of 2026-12-21 with other
+   runs sharing the machine.
+7. Solver settings on the transitions deck's first 12 us at tt on the
+   extracted MDAC, with other runs sharing the machine (2026-12-21): the
+   default took 565 s for 21,676 timepoints, ``option chgtol=1e-13`` 295 s
+   for 10,293, reltol 2e-3 385 s, and Gear integration 743 s.
+8. ``option chgtol=1e-13`` on whole converter and transitions runs at tt
+   on the extracted MDAC (2026-12-21): beta came out 0.49824 and 0.50309,
+   the worst code error -1.44 LSB and the worst transition DNL 0.97 LSB,
+   against beta 0.50047 and 0.50048, -0.137 LSB and -0.031 LSB on the
+   schematic with the default (attempt 2). The looser charge
+   control moves the edges of the small logic nodes, which brings back the
+   switch-timing error of "Calibrated weight 0.36 % low" above. Not kept.
+9. With seven long runs sharing this machine on 2026-12-21, the transitions
+   bench at tt on the extracted MDAC reached 102 us in 73 min, about 43 s
+   of CPU per simulated us, three times the 14 s of a lone run on an idle
+   machine, and a 4 us piece of the converter cost the same on the
+   extracted MDAC, on the schematic and on the cells of commit ba64956
+   (203, 188 and 184 s). The cost is the machine's throughput with many
+   runs at once, not the drawn MDAC. At that rate a transitions run would
+   take about 130 min, over its own 120-minute limit, so ci_time stays
+   listed.
+

@@ -25,9 +25,9 @@ transistor level. Each delay is a poly resistor and a MIM capacitor squared
 up by an inverter: 2.1 ns for the non-overlap and the early lead, and a
 longer section for ``phia_dac``. The clkgen bench (clkgen alone, the switch
 gates as lumped loads) printed the figures below in
-``signoff sim signoff/davric.toml clkgen`` on the schematic of commit
-66f446b, at each corner. Its devices and nets have not changed since, and a run at tt
-on 2026-12-20 gave the same tt row.
+``signoff sim signoff/davric.toml clkgen`` on 2026-12-20, at each corner, on
+the working tree that widened the hold-loop switches (t1x, b3out and b1out
+at 30/60 um, loaded as 90 and 180 fF in the bench).
 
 ====== =========== ========== ============ ============ ============ ========== ===========
 Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves  b1 leaves
@@ -36,9 +36,9 @@ Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves  
                                            plates       lets go      opens      clock 1
                                                                                 strobe
 ====== =========== ========== ============ ============ ============ ========== ===========
-tt     3.00 ns     2.61 ns    6.85 ns      2.41 ns      0.60 ns      2.37 ns    3.46 ns
-ss     4.59 ns     3.93 ns    9.70 ns      3.66 ns      0.87 ns      3.61 ns    5.25 ns
-ff     2.16 ns     1.84 ns    5.15 ns      1.67 ns      0.50 ns      1.64 ns    2.56 ns
+tt     3.00 ns     2.61 ns    6.85 ns      2.41 ns      0.71 ns      2.32 ns    3.83 ns
+ss     4.59 ns     3.93 ns    9.70 ns      3.66 ns      1.03 ns      3.54 ns    5.79 ns
+ff     2.16 ns     1.84 ns    5.15 ns      1.67 ns      0.60 ns      1.60 ns    2.86 ns
 ====== =========== ========== ============ ============ ============ ========== ===========
 
 ============== ===========================================================

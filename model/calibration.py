@@ -4,9 +4,9 @@ CYCLES = 14
 BETA_BITS = 18
 BETA_HALF = 1 << (BETA_BITS - 1)
 BRACKET = (117965, 144179)
-BISECTION_STEPS = 16
+NEWTON_STEPS = 3
+OPERAND_DROP = 6
 POWER_BITS = 17
-HORNER_BITS = 12
 POWER_RESCALE = 8
 CODE_BITS = 16
 FINE_BITS = 6
@@ -83,37 +83,62 @@ def pair_shift(pairs):
     return {1: 0, 4: 2, 8: 3, 16: 4}[pairs]
 
 
-def multiply_round(value, beta, shift):
-    """Sign-magnitude product on the 18 by 18 multiplier, rounded half away from zero."""
+def coefficients(sums, pairs):
+    """S(1)..S(14) per pair, in units of 2^-18."""
+    return [s << (BETA_BITS - pair_shift(pairs)) for s in sums]
+
+
+def multiply(value, beta, exact=False):
+    """beta times value on the 18 by 18 multiplier, rounded once.
+
+    The operand is the magnitude of value cut to its eighteen bits above 2^-6 of a
+    unit. exact takes the six low bits in a second pass, which gives beta |value|
+    whole before the rounding.
+    """
     magnitude = abs(value)
-    if magnitude >= 1 << 18 or not 0 <= beta < 1 << 18:
+    if magnitude >= 1 << 24 or not 0 <= beta < 1 << BETA_BITS:
         raise OverflowError("multiplier operand out of range")
-    product = (magnitude * beta + (1 << (shift - 1))) >> shift
+    if not exact:
+        magnitude = magnitude >> OPERAND_DROP << OPERAND_DROP
+    product = (magnitude * beta + (1 << (BETA_BITS - 1))) >> BETA_BITS
     return -product if value < 0 else product
 
 
-def horner(sums, beta, pairs):
-    """f(beta) = sum S(k) beta^(k-1), scaled by 1/pairs, in units of 2^-12."""
-    scale = HORNER_BITS - pair_shift(pairs)
-    value = sums[CYCLES - 1] << scale
-    for k in range(CYCLES - 2, -1, -1):
-        value = multiply_round(value, beta, BETA_BITS) + (sums[k] << scale)
-    return value
+def horner(sums, beta, pairs, exact=False):
+    """f(beta) = sum S(k) beta^(k-1) per pair in units of 2^-18, and f'(beta) in units of 2^-17."""
+    value = slope = 0
+    for coefficient in reversed(coefficients(sums, pairs)):
+        slope = (value >> 1) + multiply(slope, beta)
+        value = coefficient + multiply(value, beta, exact)
+    return value, slope
+
+
+def newton_step(beta, value, slope):
+    """beta - f/f', with f/f' rounded to 2^-18 and held under a quarter."""
+    if 2 * abs(value) >= abs(slope):
+        quotient = (1 << 17) - 1
+    else:
+        quotient = (abs(value) << 18) // abs(slope)
+    correction = (quotient + 1) >> 1
+    lower = (value < 0) == (slope < 0)
+    return beta - correction if lower else beta + correction
 
 
 def solve_beta(sums, pairs):
-    """Bisection for the root of f, which stays in (low, high]. Returns (high, fail)."""
+    """Newton's method from beta = 1/2, the last step on f at full precision.
+
+    Every step is kept inside the bracket. Returns (beta, fail); fail is set when
+    the last step lands outside the bracket or f does not fall there.
+    """
     low, high = BRACKET
-    low_moved = high_moved = False
-    for _ in range(BISECTION_STEPS):
-        middle = (low + high) >> 1
-        if horner(sums, middle, pairs) > 0:
-            low, low_moved = middle, True
-        else:
-            high, high_moved = middle, True
-    if not (low_moved and high_moved):
+    beta = BETA_HALF
+    for step in range(NEWTON_STEPS):
+        value, slope = horner(sums, beta, pairs, exact=step == NEWTON_STEPS - 1)
+        target = newton_step(beta, value, slope)
+        beta = min(max(target, low), high)
+    if not low <= target <= high or slope >= 0:
         return BETA_HALF, True
-    return high, False
+    return beta, False
 
 
 # forward correction

@@ -24,10 +24,10 @@ module davric_ctrl (
     output logic       cal_fail
 );
 
-  localparam logic [17:0] BETA_HALF = 18'd131072;
-  localparam logic [17:0] BRACKET_LOW = 18'd117965;
-  localparam logic [17:0] BRACKET_HIGH = 18'd144179;
   localparam logic [17:0] POWER_ONE = 18'd131072;
+  // test_force_cycle at 15 on the first clock after reset skips the 256-clock start wait,
+  // for benches that start from an operating point with the bias already settled
+  localparam logic [3:0] SKIP_WAIT = 4'd15;
 
   typedef enum logic [1:0] {
     WAIT,
@@ -67,11 +67,9 @@ module davric_ctrl (
   logic signed [9:0] total_sum [13];
 
   // solver
-  logic [4:0]  step;
-  logic [3:0]  term;
-  logic [17:0] beta, low, high;
-  logic        low_moved, high_moved;
-  logic signed [18:0] horner;
+  logic [17:0] beta;
+  logic [17:0] solve_multiplicand;
+  logic        solve_rotate, solve_done, solve_fail;
 
   // forward correction
   logic [17:0] power;
@@ -108,7 +106,7 @@ module davric_ctrl (
   assign dac_z = select_code[1] ^ select_code[0];
 
   // events of the clock that is ending
-  logic converting, capture, pair_end, merging, solving, solve_rotate;
+  logic converting, capture, pair_end, merging, solving;
   logic forced_high, before_flip, flipped;
   logic [3:0] last_pair;
   logic [2:0] pair_shift;
@@ -119,7 +117,6 @@ module davric_ctrl (
                     && (cycle == 5'd19);
   assign merging = merge_count != 4'd0;
   assign solving = (state == SOLVE) && !merging;
-  assign solve_rotate = solving && (term != 4'd13) && !(term == 4'd0 && step == 5'd16);
 
   // d(1) order L, H, H, L, H, L, L, H
   function automatic logic high_step_of(input logic [2:0] index);
@@ -140,48 +137,34 @@ module davric_ctrl (
   end
 
   // shared multiplier
-  logic [18:0] horner_abs;
   logic [17:0] multiplicand;
   logic [35:0] product, rounded;
-  logic        wide;
   logic [17:0] scaled;
   logic        unused_product;
 
-  assign horner_abs = horner[18] ? 19'(-horner) : 19'(horner);
-  assign multiplicand = (state == SOLVE) ? horner_abs[17:0] : power;
+  assign multiplicand = (state == SOLVE) ? solve_multiplicand : power;
   assign product = multiplicand * beta;
   // q(k) = (2 beta)^(k-1) in Q1.17 would pass 2 after k = 8, so q(9) is taken at
   // half scale and its addends are doubled from there on
-  assign wide = (state == SOLVE) || (cycle == 5'd8);
-  assign rounded = product + (wide ? 36'h0_0002_0000 : 36'h0_0001_0000);
-  assign scaled = wide ? rounded[35:18] : rounded[34:17];
-  assign unused_product = ^{rounded[16:0], horner_abs[18]};
+  assign rounded = product + ((cycle == 5'd8) ? 36'h0_0002_0000 : 36'h0_0001_0000);
+  assign scaled = (cycle == 5'd8) ? rounded[35:18] : rounded[34:17];
+  assign unused_product = ^rounded[16:0];
 
-  // bisection step
-  logic        horner_positive;
-  logic [17:0] low_step, high_step;
-  logic [17:0] middle;
-  logic        bracket_fail;
-
-  assign horner_positive = !horner[18] && (horner != 19'sd0);
-  assign low_step = (step != 5'd0 && horner_positive) ? beta : low;
-  assign high_step = (step != 5'd0 && !horner_positive) ? beta : high;
-  assign middle = 18'(({1'b0, low_step} + {1'b0, high_step}) >> 1);
-  assign bracket_fail = !(low_moved || (step != 5'd0 && horner_positive))
-                        || !(high_moved || (step != 5'd0 && !horner_positive));
-
-  // horner coefficient, S(k) scaled by 2^12 / pairs
-  logic signed [18:0] coefficient, horner_mac;
-  logic signed [18:0] total_wide, kept_wide;
-
-  assign total_wide = 19'(total_sum[12]);
-  assign kept_wide = 19'(signed'({1'b0, kept}));
-  always_comb begin
-    if (term == 4'd13) coefficient = kept_wide <<< (5'd14 - {2'b0, pair_shift});
-    else coefficient = total_wide <<< (5'd12 - {2'b0, pair_shift});
-  end
-  assign horner_mac = (horner[18] ? -signed'({1'b0, scaled}) : signed'({1'b0, scaled}))
-                      + coefficient;
+  // beta solve
+  davric_solve solver (
+      .clk(clk),
+      .rst_n(rst_n),
+      .enable(solving),
+      .pair_shift(pair_shift),
+      .coefficient(total_sum[12]),
+      .kept(kept),
+      .product(product),
+      .multiplicand(solve_multiplicand),
+      .rotate(solve_rotate),
+      .beta(beta),
+      .done(solve_done),
+      .fail(solve_fail)
+  );
 
   // sequencer
   always_comb begin
@@ -202,7 +185,7 @@ module davric_ctrl (
     case (state)
       WAIT: begin
         timer_next = timer + 8'd1;
-        if (timer == 8'd255) begin
+        if (timer == 8'd255 || (timer == 8'd0 && test_force_cycle == SKIP_WAIT)) begin
           state_next = CALIBRATE;
           phase_next = RAMP_RESET;
           pairs_code_next = cal_pairs;
@@ -252,9 +235,9 @@ module davric_ctrl (
       end
 
       SOLVE: begin
-        if (solving && term == 4'd0 && step == 5'd16) begin
+        if (solve_done) begin
           state_next = RUN;
-          fail_next = bracket_fail;
+          fail_next = solve_fail;
         end
       end
 
@@ -394,40 +377,6 @@ module davric_ctrl (
         for (int i = 1; i < 13; i++) total_sum[i] <= total_sum[i-1];
         total_sum[0] <= (merging && merge_keep) ? total_sum[12] + 10'(pair_sum[12])
                                                  : total_sum[12];
-      end
-    end
-  end
-
-  // beta solve
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      step <= 5'd0;
-      term <= 4'd0;
-      beta <= BETA_HALF;
-      low <= BRACKET_LOW;
-      high <= BRACKET_HIGH;
-      low_moved <= 1'b0;
-      high_moved <= 1'b0;
-      horner <= 19'sd0;
-    end else if (solving) begin
-      if (term == 4'd0) begin
-        low <= low_step;
-        high <= high_step;
-        if (step != 5'd0) begin
-          if (horner_positive) low_moved <= 1'b1;
-          else high_moved <= 1'b1;
-        end
-        if (step == 5'd16) begin
-          beta <= bracket_fail ? BETA_HALF : high_step;
-        end else begin
-          beta <= middle;
-          horner <= total_wide <<< (5'd12 - {2'b0, pair_shift});
-          term <= 4'd1;
-        end
-      end else begin
-        horner <= horner_mac;
-        term <= (term == 4'd13) ? 4'd0 : term + 4'd1;
-        if (term == 4'd13) step <= step + 5'd1;
       end
     end
   end

@@ -2,7 +2,7 @@ NGSPICE ?= ngspice
 VERILATOR ?= verilator
 YOSYS ?= yosys
 
-RTL_SOURCES := rtl/davric_ctrl.sv rtl/davric_cosim.sv
+RTL_SOURCES := rtl/davric_solve.sv rtl/davric_ctrl.sv rtl/davric_cosim.sv
 
 # vlnggen names the library .so when no source ends in .v, stops on an inputs.h
 # left in its folder and quits with status 0 on a failed build, so it runs in a
@@ -17,9 +17,9 @@ build/davric_ctrl.so: $(RTL_SOURCES)
 
 .PHONY: rtl-lint
 rtl-lint:
-	$(VERILATOR) --lint-only -Wall rtl/davric_ctrl.sv
+	$(VERILATOR) --lint-only -Wall --top-module davric_ctrl rtl/davric_solve.sv rtl/davric_ctrl.sv
 	$(VERILATOR) --lint-only -Wall --top-module davric_cosim $(RTL_SOURCES)
 	mkdir -p build
-	$(YOSYS) -q -p "read_slang rtl/davric_ctrl.sv; synth -top davric_ctrl; check -assert; \
+	$(YOSYS) -q -p "read_slang rtl/davric_solve.sv rtl/davric_ctrl.sv; synth -top davric_ctrl; check -assert; \
 		select -assert-none t:\$$_DLATCH_*; tee -q -o build/davric_ctrl_stat.txt stat"
 	grep -E "^ +[0-9]+ +cells" build/davric_ctrl_stat.txt

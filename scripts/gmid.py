@@ -10,10 +10,26 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WIDTH_UM = 5.0
-LENGTHS = {"015": 0.15, "025": 0.25, "050": 0.5, "100": 1.0, "200": 2.0}
+LENGTHS = {"015": 0.15, "025": 0.25, "050": 0.5, "100": 1.0, "150": 1.5, "200": 2.0}
 QUANTITIES = ("id", "gm", "gds", "cgg", "vth", "vdsat")
 DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8"}
 COLUMNS = ("l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "ft_hz", "vth", "vdsat")
+
+
+def vector(kind, tag, quantity):
+    return f"@m.x{kind}{tag}.msky130_fd_pr__{DEVICES[kind]}[{quantity}]"
+
+
+def devices():
+    area = WIDTH_UM * 0.29
+    perimeter = 2 * WIDTH_UM + 0.58
+    sizes = f"w={WIDTH_UM:g} l={{length:g}} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    lines = []
+    for tag, length in LENGTHS.items():
+        lines.append(f"xn{tag} dn g 0 0 sky130_fd_pr__nfet_01v8 " + sizes.format(length=length))
+    for tag, length in LENGTHS.items():
+        lines.append(f"xp{tag} dp gp vs vs sky130_fd_pr__pfet_01v8 " + sizes.format(length=length))
+    return "\n".join(lines)
 
 
 def run_deck(build):
@@ -21,8 +37,10 @@ def run_deck(build):
     if not pdk_root:
         sys.exit("gmid: PDK_ROOT is not set")
     raw = build / "sweep.txt"
+    vectors = " ".join(vector(kind, tag, q) for kind in DEVICES for tag in LENGTHS for q in QUANTITIES)
     deck = (ROOT / "benches/gmid.sp").read_text()
-    deck = deck.replace("{pdk_root}", pdk_root).replace("{out}", str(raw))
+    deck = (deck.replace("{pdk_root}", pdk_root).replace("{out}", str(raw))
+            .replace("{devices}", devices()).replace("{vectors}", vectors))
     (build / "gmid.sp").write_text(deck)
     if raw.exists():
         raw.unlink()
@@ -51,7 +69,7 @@ def tables(names, rows):
         table = []
         for tag, length in LENGTHS.items():
             def col(q):
-                return index[f"@m.x{kind}{tag}.msky130_fd_pr__{model}[{q}]"]
+                return index[vector(kind, tag, q)]
             for r in rows:
                 ident = abs(r[col("id")])
                 gm = r[col("gm")]

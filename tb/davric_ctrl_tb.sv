@@ -35,6 +35,8 @@ module davric_ctrl_tb;
   integer level_count = 0;
   integer max_clocks = 20000;
   integer seed = 1;
+  logic [3:0] force_cycle = 4'd0;
+  integer force_cycle_edge = 0;
 
   // analog state
   real    residue = 0.0;
@@ -68,7 +70,8 @@ module davric_ctrl_tb;
           "ramp_rise": ramp_rise = value;
           "ramp_share": ramp_share = value;
           "cal_pairs": cal_pairs = 2'($rtoi(value));
-          "force_cycle": test_force_cycle = 4'($rtoi(value));
+          "force_cycle": force_cycle = 4'($rtoi(value));
+          "force_cycle_edge": force_cycle_edge = $rtoi(value);
           "force_value": test_force_value = 2'($rtoi(value));
           "max_clocks": max_clocks = $rtoi(value);
           "seed": seed = $rtoi(value);
@@ -108,6 +111,7 @@ module davric_ctrl_tb;
       $fatal(1);
     end
     read_scenario(scenario);
+    if (force_cycle_edge == 0) test_force_cycle = force_cycle;
     log_file = $fopen(log_path, "w");
     if (log_file == 0) begin
       $display("ERROR cannot open log %0s", log_path);
@@ -142,6 +146,7 @@ module davric_ctrl_tb;
   // clocks 1 to 14 they give random codes, so a capture in the wrong clock shows.
   always @(negedge clk) begin
     real threshold_lo;
+    if (released && force_cycle_edge != 0 && edges == force_cycle_edge) test_force_cycle = force_cycle;
     #3;
     threshold_lo = -VREF / 4 + offset_lo + (m_first ? offset_first_lo : 0.0);
     if (m_first || m_resamp) begin

@@ -199,32 +199,135 @@ def read_roots():
     return rows
 
 
+def row_sums(row):
+    sums = [int(s) for s in row["sums"].split()]
+    return sums + [0] * (cal.CYCLES - len(sums))
+
+
+def exact_value(sums, beta):
+    """f(beta 2^-18) 2^(18 13), in whole numbers."""
+    return sum(s * beta**k << (cal.BETA_BITS * (cal.CYCLES - 1 - k)) for k, s in enumerate(sums))
+
+
+def bisection_root(sums):
+    """The grid step at which f falls through zero in the bracket, found by bisection on
+    the exact sum, or None where f does not fall through zero there."""
+    low, high = cal.BRACKET
+    if not exact_value(sums, low) > 0 >= exact_value(sums, high):
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        if exact_value(sums, middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def random_sums(count, seed):
+    """(sums, pairs) of calibrations on ideal stages with random gain, DAC step, pair count
+    and ramp, each quad pair on its own ramp."""
+    rng = np.random.default_rng(seed)
+    cases = []
+    while len(cases) < count:
+        pairs = int(rng.choice([1, 4, 8, 16]))
+        gain = rng.uniform(1 / 0.545, 1 / 0.455)
+        stage = mdac(gain, rng.uniform(0.97, 1.03))
+        sums = [0] * cal.CYCLES
+        for lower in (True, False):
+            for _ in range(pairs):
+                edge = -VREF / 4 if lower else VREF / 4
+                ramp = Ramp(*stage, start=edge - rng.uniform(0.005, 0.06), rise=rng.uniform(0.015, 0.04),
+                            share=rng.uniform(0.0, 1 / 15))
+                result = cal.calibrate(ramp, 1, transitions=(lower,))
+                sums = [a + b for a, b in zip(sums, result.sums)]
+        cases.append((sums, pairs))
+    return cases
+
+
 @pytest.mark.parametrize("row", read_roots(), ids=lambda row: row["sums"].replace(" ", "_"))
 def test_solve_known_roots(row):
-    sums = [int(s) for s in row["sums"].split()]
-    sums += [0] * (cal.CYCLES - len(sums))
-    beta, fail = cal.solve_beta(sums, int(row["pairs"]))
+    beta, fail = cal.solve_beta(row_sums(row), int(row["pairs"]))
     if row["root"] == "fail":
         assert fail and beta == cal.BETA_HALF
     else:
         assert not fail
-        assert abs(cal.beta_value(beta) - float(row["root"])) <= 5 * GRID
+        assert abs(cal.beta_value(beta) - float(row["root"])) <= GRID
 
 
-@pytest.mark.parametrize("row", [r for r in read_roots() if r["root"] != "fail"],
+@pytest.mark.parametrize("row", [r for r in read_roots() if r["sums"].split()[0] != "-8"],
                          ids=lambda row: row["sums"].replace(" ", "_"))
-def test_solve_returns_upper_end(row):
-    pairs = int(row["pairs"])
-    sums = [int(s) for s in row["sums"].split()]
-    sums += [0] * (cal.CYCLES - len(sums))
-    beta, _ = cal.solve_beta(sums, pairs)
-    assert cal.horner(sums, beta, pairs) <= 0 < cal.horner(sums, beta - 1, pairs)
+def test_solve_matches_bisection_on_known_sums(row):
+    sums = row_sums(row)
+    beta, fail = cal.solve_beta(sums, int(row["pairs"]))
+    root = bisection_root(sums)
+    assert fail == (root is None)
+    if root is not None:
+        assert abs(beta - root) <= 1
 
 
-def test_horner_scaling_by_pairs():
+def test_solve_matches_bisection_on_random_sums():
+    cases = random_sums(200, 17)
+    assert len({pairs for _, pairs in cases}) == 4
+    for sums, pairs in cases:
+        beta, fail = cal.solve_beta(sums, pairs)
+        root = bisection_root(sums)
+        assert root is not None and not fail, sums
+        assert abs(beta - root) <= 1, (sums, pairs, beta, root)
+
+
+def test_solve_fails_on_rising_sum():
+    # f = -8 + 17 beta has its root inside the bracket but rises through it
+    sums = [-8, 17] + [0] * (cal.CYCLES - 2)
+    assert bisection_root(sums) is None
+    assert cal.solve_beta(sums, 1) == (cal.BETA_HALF, True)
+
+
+@pytest.mark.parametrize("curvature, root", [(-64, 0.44949), (-63, 0.45014), (42, 0.54955), (43, 0.55099)])
+def test_solve_near_bracket_ends(curvature, root):
+    # sixteen pairs of f = 8 - 16 beta + S(3) beta^2 / 16, roots about 2e-4 outside and inside each end
+    sums = [128, -256, curvature] + [0] * (cal.CYCLES - 3)
+    inside = cal.BRACKET[0] <= root * 2**cal.BETA_BITS <= cal.BRACKET[1]
+    exact = bisection_root(sums)
+    assert (exact is not None) == inside
+    beta, fail = cal.solve_beta(sums, 16)
+    assert fail == (not inside)
+    if inside:
+        assert abs(beta - exact) <= 1 and abs(cal.beta_value(beta) - root) < 1e-5
+    else:
+        assert beta == cal.BETA_HALF
+
+
+def test_horner_value_and_slope():
     sums = [8, -14, -4, -1, 5, -2, -4, 3, 1, -2, 1, 1, -2, 2]
-    assert cal.horner([16 * s for s in sums], 131072, 16) == cal.horner(sums, 131072, 1)
-    assert cal.horner(sums, 131072, 1) == round((np.polyval(sums[::-1], 0.5)) * 2**cal.HORNER_BITS)
+    half = cal.BETA_HALF
+    assert cal.horner([16 * s for s in sums], half, 16) == cal.horner(sums, half, 1)
+    value, slope = cal.horner(sums, half, 1, exact=True)
+    assert value == round(np.polyval(sums[::-1], 0.5) * 2**cal.BETA_BITS)
+    derivative = np.polyval(np.polyder(sums[::-1]), 0.5)
+    assert slope == pytest.approx(derivative * 2**(cal.BETA_BITS - 1), abs=16)
+    rough, _ = cal.horner(sums, half + 1000, 1)
+    fine, _ = cal.horner(sums, half + 1000, 1, exact=True)
+    assert fine == pytest.approx(np.polyval(sums[::-1], (half + 1000) * GRID) * 2**cal.BETA_BITS, abs=2)
+    assert rough == pytest.approx(fine, abs=2**7)
+
+
+def test_newton_step_rounds_and_saturates():
+    # f' = 2 in units of 2^-17, so f/f' is 3.5 grid steps either way; a quarter or more saturates
+    slope = 2 << 17
+    assert cal.newton_step(1000, 7, slope) == 1000 - 4
+    assert cal.newton_step(1000, -7, slope) == 1000 + 4
+    assert cal.newton_step(1000, 7, -slope) == 1000 + 4
+    assert cal.newton_step(1000, 0, -slope) == 1000
+    assert cal.newton_step(1000, 1 << 18, -slope) == 1000 + (1 << 16)
+    assert cal.newton_step(1000, 1, 0) == 1000 - (1 << 16)
+
+
+def test_multiply_refuses_wide_operand():
+    with pytest.raises(OverflowError):
+        cal.multiply(1 << 24, cal.BETA_HALF)
+    with pytest.raises(OverflowError):
+        cal.multiply(1, 1 << cal.BETA_BITS)
 
 
 # jump-to-weight on ramps with known gain error

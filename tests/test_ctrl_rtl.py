@@ -1,3 +1,4 @@
+import csv
 import pathlib
 import random
 import shutil
@@ -11,10 +12,16 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import calibration as cal  # noqa: E402
+from test_calibration import random_sums  # noqa: E402
 
 BUILD = ROOT / "build" / "ctrl_tb"
 CONVERSION = 20
-SOLVE_CLOCKS = 13 + cal.BISECTION_STEPS * 14 + 1
+MERGE_CLOCKS = 13
+DIVIDE_CLOCKS = 18
+# two passes a term, f' then f, a third for the low part of f in the last step
+SOLVE_STEP_CLOCKS = 2 * cal.CYCLES + DIVIDE_CLOCKS + 1
+SOLVE_CLOCKS = cal.NEWTON_STEPS * SOLVE_STEP_CLOCKS + cal.CYCLES
+SKIP_WAIT = 15
 VREF = 0.8
 
 
@@ -91,7 +98,8 @@ def bench():
     BUILD.mkdir(parents=True, exist_ok=True)
     image = BUILD / "davric_ctrl_tb.vvp"
     subprocess.run([iverilog, "-g2012", "-o", str(image), str(ROOT / "tb" / "davric_ctrl_tb.sv"),
-                    str(ROOT / "rtl" / "davric_ctrl.sv")], check=True, capture_output=True, text=True)
+                    str(ROOT / "rtl" / "davric_solve.sv"), str(ROOT / "rtl" / "davric_ctrl.sv")],
+                   check=True, capture_output=True, text=True)
     return vvp, image
 
 
@@ -129,10 +137,10 @@ class Result:
     normal: list
 
 
-def split_conversions(trace):
+def split_conversions(trace, wait=cal.WAIT_CLOCKS):
     clocks = trace.clocks
     starts = [i for i, c in enumerate(clocks) if c.sample]
-    assert starts and clocks[starts[0]].edge == cal.WAIT_CLOCKS
+    assert starts and clocks[starts[0]].edge == wait
     inside = set()
     conversions = []
     for start in starts:
@@ -155,17 +163,17 @@ def split_conversions(trace):
     return conversions
 
 
-def check_trace(trace, pairs, force_cycle=0, force_value=1):
+def check_trace(trace, pairs, force_cycle=0, force_value=1, wait=cal.WAIT_CLOCKS):
     assert trace.reset_ok
     for clock in trace.clocks:
         assert clock.dac_p + clock.dac_z + clock.dac_n == 1, clock.edge
         assert not (clock.valid and clock.busy), clock.edge
 
-    for clock in trace.clocks[:cal.WAIT_CLOCKS - 1]:
+    for clock in trace.clocks[:wait - 1]:
         assert (clock.idle, clock.sample, clock.cal, clock.ramp_reset, clock.ramp_hold) == (1, 0, 0, 0, 0)
         assert clock.busy == 1 and clock.fail == 0 and clock.dout == 0 and clock.fine == 0
 
-    conversions = split_conversions(trace)
+    conversions = split_conversions(trace, wait)
     calibration_blocks = [b for b in conversions if b[0].cal]
     normal_blocks = [b for b in conversions if not b[0].cal]
     assert conversions[:len(calibration_blocks)] == calibration_blocks
@@ -197,10 +205,10 @@ def check_trace(trace, pairs, force_cycle=0, force_value=1):
             held = following == "hold"
             assert all(c.ramp_hold == held for c in block[2:]), block[0].edge
 
-    # solve gap and switch to normal conversions
+    # merge and solve gap, then normal conversions
     last = calibration_blocks[-1][-1].edge
     first = normal_blocks[0][0].edge
-    assert first - last - 1 == (0 if result.search_fail else SOLVE_CLOCKS)
+    assert first - last - 1 == (0 if result.search_fail else MERGE_CLOCKS + SOLVE_CLOCKS)
     for clock in trace.clocks[last:first - 1]:
         assert clock.busy and not clock.fail and not clock.ramp_hold and not clock.valid
     assert trace.beta == result.beta
@@ -295,7 +303,7 @@ def real_roots(sums):
 
 
 @pytest.mark.parametrize("name, gain, ratio", [("bracket_high", 1.75, 0.75), ("bracket_low", 2.3, 1.3)])
-def test_bisection_at_bracket_end_fails(bench, name, gain, ratio):
+def test_root_outside_bracket_fails(bench, name, gain, ratio):
     # a slow ramp droop keeps the forced L at G = 2.3 clear of overrange
     settings = {**mdac(gain, ratio), "ramp_share": 0.01, "seed": 9}
     trace = simulate(bench, name, settings, [0.3, -0.3, 0.05])
@@ -326,6 +334,76 @@ def test_forcing_in_normal_conversions(bench, cycle, value):
     forced = cal.decode(value >> 1, value & 1)
     assert all(block[cycle].decision == forced for block in result.normal)
     assert any(block[cycle].comparators != forced for block in result.normal)
+
+
+# start-wait skip
+
+def test_skip_wait_at_reset(bench):
+    levels = alternating_levels(16, 3)
+    settings = {**mdac(1.99), "force_cycle": SKIP_WAIT, "seed": 11}
+    trace = simulate(bench, "skip_wait", settings, levels)
+    result = check_trace(trace, 1, wait=1)
+    assert trace.clocks[0].sample and trace.clocks[0].cal and trace.clocks[0].ramp_reset
+    assert not result.calibration.fail
+
+    # the same calibration and codes as after the whole wait, 255 clocks earlier
+    waited = simulate(bench, "skip_wait_reference", {**mdac(1.99), "seed": 11}, levels)
+    check_trace(waited, 1)
+    assert trace.beta == waited.beta
+    codes = [(c.edge, c.dout, c.fine) for c in trace.clocks if c.valid]
+    waited_codes = [(c.edge - (cal.WAIT_CLOCKS - 1), c.dout, c.fine) for c in waited.clocks if c.valid]
+    assert codes == waited_codes[:len(codes)] and len(codes) == len(levels)
+
+
+@pytest.mark.parametrize("value, edge", [(SKIP_WAIT, 1), (14, 0), (0, 0)])
+def test_wait_kept_without_skip_at_reset(bench, value, edge):
+    # 15 that arrives after the first clock, or any other value, leaves the wait whole
+    settings = {**mdac(1.99), "force_cycle": value, "force_cycle_edge": edge, "force_value": 0b11, "seed": 5}
+    trace = simulate(bench, f"wait_{value}_{edge}", settings, [0.3, -0.3])
+    check_trace(trace, 1, force_cycle=value if value <= 14 else 0, force_value=0b11)
+
+
+# solver alone, on sums loaded into its coefficient register
+
+def solve_case_line(sums, pairs):
+    assert sums[0] >= 0 and sums[0] % 4 == 0
+    return " ".join(str(v) for v in [cal.pair_shift(pairs), sums[0] // 4, *sums[1:]])
+
+
+def test_solver_matches_reference():
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog and vvp) is required"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    image = BUILD / "davric_solve_tb.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(image), str(ROOT / "tb" / "davric_solve_tb.sv"),
+                    str(ROOT / "rtl" / "davric_solve.sv")], check=True, capture_output=True, text=True)
+
+    # the known cases that S(1) = 4 kept can hold, then seeded random sums
+    cases = []
+    with open(ROOT / "tests" / "cases" / "ctrl_known_roots.csv", newline="") as file:
+        for row in csv.DictReader(file):
+            sums = [int(v) for v in row["sums"].split()]
+            sums += [0] * (cal.CYCLES - len(sums))
+            if sums[0] >= 0:
+                cases.append((sums, int(row["pairs"])))
+    known = len(cases)
+    cases += random_sums(100, 29)
+    (BUILD / "solve.cases").write_text("\n".join(solve_case_line(*case) for case in cases) + "\n")
+    log = BUILD / "solve.log"
+    log.unlink(missing_ok=True)
+    run = subprocess.run([vvp, "-n", str(image), f"+cases={BUILD / 'solve.cases'}", f"+log={log}"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0 and "ERROR" not in run.stdout, run.stdout + run.stderr
+
+    lines = log.read_text().split("\n")
+    assert lines[len(cases)] == "END"
+    fails = 0
+    for (sums, pairs), line in zip(cases, lines):
+        beta, fail, clocks = (int(v) for v in line.split())
+        assert (beta, bool(fail)) == cal.solve_beta(sums, pairs), (sums, pairs)
+        assert clocks == SOLVE_CLOCKS
+        fails += fail
+    assert known >= 9 and fails == 3
 
 
 # d_cosim library, built by the make rule and run in ngspice

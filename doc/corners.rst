@@ -1,0 +1,163 @@
+Crossed corners
+===============
+
+The sign-off corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, high resistors
+and capacitors) and ff (1.9 V, 70 C, low resistors and capacitors). The
+specification's ranges allow crossings that those three leave out, so each
+block's shortest bench was also run once at the crossings below, outside CI,
+by ``make crossings``. It runs ``scripts/crossings.py``, which calls
+``signoff sim benches/crossings.toml BENCH --corner CROSSING`` with the
+temperature pinned, and prints one line for each bench and crossing.
+benches/crossings.toml includes signoff/davric.toml, so the same rows judge
+the figures, and adds the crossings as corners. Mismatch is off
+(``--samples 0``), so the rows that hold ten samples are not judged there
+and their figures are read against the limits by hand in the table.
+
+========================= ======= ====== ==== ============ =====================================================
+Crossing                  Process Supply Temp Res and cap  What it stresses
+========================= ======= ====== ==== ============ =====================================================
+ss_hot                    ss      1.7 V  70 C high         the OTA's gain at full swing, bias and cascode levels
+ff_low_supply             ff      1.7 V  70 C low          leakage of held nodes, headroom at the lowest supply
+ff_cold                   ff      1.9 V  0 C  low          phase margin, the clock generator's non-overlap
+sf                        sf      1.8 V  27 C nominal      threshold pairs, transmission gates
+fs                        fs      1.8 V  27 C nominal      threshold pairs, transmission gates
+ss_low_rc                 ss      1.7 V  0 C  low          RC delays against gates, ramp current, bias resistor
+ff_high_rc                ff      1.9 V  70 C high         RC delays against gates, ramp current, bias resistor
+========================= ======= ====== ==== ============ =====================================================
+
+Results
+-------
+
+Every figure below comes from one run of ``make crossings`` on 2026-12-20,
+on the working tree of the commit that adds this file, with the drawn
+ota, cmfb and mdac_caps simulated from Magic's extracted netlists and every
+other leaf from its schematic. The startup, ramp, input_switch and clkgen
+benches at ff_high_rc finished after the table was first drawn up, in the
+same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure (limit)
+     - ss_hot
+     - ff_low_supply
+     - ff_cold
+     - sf
+     - fs
+     - ss_low_rc
+     - ff_high_rc
+   * - startup, settle_us (at most 50 us)
+     - 19.7
+     - 15.1
+     - 9.9
+     - 9.9
+     - 9.7
+     - 11.6
+     - 13.7
+   * - ota_gain, gain_mid_db (at least 72 dB)
+     - 73.8
+     - **72.0 (71.98)**
+     - 73.9
+     - 73.9
+     - 73.9
+     - 72.2
+     - 75.0
+   * - ota_gain, gain_swing_db (at least 67 dB)
+     - 67.7
+     - **64.9**
+     - 72.5
+     - 72.0
+     - 71.7
+     - 67.8
+     - 73.3
+   * - loopgain, pm_diff_deg (at least 60 deg)
+     - 81.4
+     - 80.8
+     - 79.7
+     - 79.0
+     - 82.0
+     - 73.8
+     - 80.2
+   * - loopgain, pm_cm_deg (at least 45 deg)
+     - 89.5
+     - 90.2
+     - 89.0
+     - 88.4
+     - 91.2
+     - 91.9
+     - 88.3
+   * - loopgain, tau_amp_ns (no row)
+     - 7.86
+     - 5.92
+     - 5.54
+     - 6.64
+     - 6.73
+     - 4.49
+     - 8.06
+   * - mdac_gain, gain_first (1.96 to 2.04)
+     - 1.9814
+     - 1.9756
+     - 1.9746
+     - 1.9776
+     - 1.9791
+     - 1.9757
+     - 1.9803
+   * - mdac_gain, gain_back (1.96 to 2.04)
+     - 1.9891
+     - 1.9870
+     - 1.9856
+     - 1.9872
+     - 1.9876
+     - 1.9863
+     - 1.9897
+   * - mdac_gain, step_ratio_pct (within 0.1 %)
+     - 0.0011
+     - 0.0038
+     - -0.0062
+     - 0.0064
+     - -0.0042
+     - 0.0002
+     - -0.0008
+   * - comparator_offset, decision_ns (at most 3 ns)
+     - 1.41
+     - 0.93
+     - 0.77
+     - 1.04
+     - 1.05
+     - 1.50
+     - 0.78
+   * - ramp, margin (at least 1.6)
+     - 2.29
+     - 4.91
+     - 4.53
+     - 3.43
+     - 2.83
+     - 3.48
+     - 2.95
+   * - input_switch, ron_ohm (at most 300 ohm)
+     - 123.7
+     - 104.4
+     - 64.7
+     - 87.5
+     - 97.7
+     - 105.2
+     - 93.8
+   * - clkgen, nonoverlap_ns (at least 2 ns)
+     - 4.31
+     - 2.47
+     - 2.12
+     - 2.95
+     - 3.13
+     - 3.44
+     - 3.18
+
+Figures in bold miss their row. The ota_gain rows miss at ff_low_supply:
+the fast corner's larger current raises the saturation voltages of the fold
+sources and PMOS cascodes by 15 to 20 mV, and at 1.7 V the PMOS side has
+only 0.4 V for both at a 1.3 V output. It is listed in signoff/pending with
+its figure. doc/failures.rst records the attempts on the OTA's gain at swing.
+
+The nominal comparator offsets at the crossings lie between 2.2 and 3.9 mV,
+well inside the 15 mV sigma of the mismatch row. The back end's compression
+at -0.8 V on the extracted MDAC (-0.60 to -0.87 %) is far above the
+schematic's (-0.03 to -0.13 %), which doc/failures.rst records as open.
