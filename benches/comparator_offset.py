@@ -27,9 +27,7 @@ def decision_time(time, strobe_rise, output, half, rising):
 
 def figures(data):
     """Figures of one run, in the order printed."""
-    for name in NAMES:
-        if name not in data:
-            raise measure.RecordError(f"comparator_offset.txt lacks {name}")
+    measure.require(data, NAMES, "comparator_offset.txt")
     time = data["time"]
     half = float(np.median(data["v(vdd)"])) / 2
     rises = measure.crossing_times(time, data["v(strobe)"], half, rising=True)

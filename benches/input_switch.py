@@ -18,9 +18,7 @@ TRANSITIONS_V = (0.7, 1.1)
 
 def resistances(data):
     """(level, cal, ohm) at the end of each sample phase."""
-    for name in NAMES:
-        if name not in data:
-            raise measure.RecordError(f"input_switch.txt lacks {name}")
+    measure.require(data, NAMES, "input_switch.txt")
     time = data["time"]
     half = float(np.median(data["v(vdd)"])) / 2
     ends = measure.crossing_times(time, data["v(sample)"], half, rising=False)

@@ -23,9 +23,7 @@ def conversions(data):
 
     r(k) is the output at the fall of phih_early in clock k, where C1 takes its sample.
     """
-    for name in NAMES:
-        if name not in data:
-            raise measure.RecordError(f"mdac_gain.txt lacks {name}")
+    measure.require(data, NAMES, "mdac_gain.txt")
     time = data["time"]
     half = float(np.median(data["v(vdd)"])) / 2
     residue = data["v(outp)"] - data["v(outn)"]

@@ -43,6 +43,23 @@ def _finite(*arrays):
             raise RecordError("empty or non-finite input")
 
 
+def _waveform(time, value, least=1):
+    """time and value as float arrays of one length, finite and at least least points long."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < least:
+        raise RecordError("time and value differ in length")
+    _finite(time, value)
+    return time, value
+
+
+def require(data, names, source):
+    """Raise unless the record read from source holds every name."""
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise RecordError(f"{source} lacks {', '.join(missing)}")
+
+
 def _unity_crossing(freq, loop_gain):
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -98,11 +115,7 @@ def unity_frequency(freq, loop_gain):
 
 def settling_error(time, value, t_launch, delay, final):
     """Absolute error of value against final at t_launch + delay."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape:
-        raise RecordError("time and value differ in length")
-    _finite(time, value)
+    time, value = _waveform(time, value)
     t = t_launch + delay
     if not time[0] <= t <= time[-1]:
         raise RecordError(f"{t:g} s is outside the record")
@@ -301,11 +314,7 @@ def code_from_digits(digits, beta):
 
 def crossing_times(time, value, level, rising=True):
     """Every time at which value crosses level in the given direction, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise RecordError("time and value differ in length")
-    _finite(time, value)
+    time, value = _waveform(time, value, least=2)
     above = value > level
     index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     v0, v1 = value[index], value[index + 1]
@@ -314,11 +323,7 @@ def crossing_times(time, value, level, rising=True):
 
 def high_between(time, value, level, start, stop):
     """True if value is above level at any recorded point strictly between start and stop."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape:
-        raise RecordError("time and value differ in length")
-    _finite(time, value)
+    time, value = _waveform(time, value)
     inside = (time > start) & (time < stop)
     if not np.any(inside):
         raise RecordError(f"no record between {start:g} and {stop:g} s")

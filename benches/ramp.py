@@ -28,9 +28,7 @@ def slope(time, ramp, level, start, stop):
 
 def figures(data):
     """Figures of one run, in the order printed."""
-    for name in NAMES:
-        if name not in data:
-            raise measure.RecordError(f"ramp.txt lacks {name}")
+    measure.require(data, NAMES, "ramp.txt")
     time, ramp = data["time"], data["v(ramp)"]
     half = float(np.median(data["v(vdd)"])) / 2
     releases = measure.crossing_times(time, data["v(ramp_reset)"], half, rising=False)

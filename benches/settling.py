@@ -35,9 +35,7 @@ def event(data, control, expected_sign):
 
 def figures(data):
     """Figures of one run, in the order printed."""
-    for name in NAMES:
-        if name not in data:
-            raise measure.RecordError(f"settling.txt lacks {name}")
+    measure.require(data, NAMES, "settling.txt")
     result = {}
     errors = []
     for control, sign, label in (("s_dp", -1, "dp"), ("s_dn", 1, "dn")):
