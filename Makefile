@@ -30,7 +30,7 @@ supply_ramp: libs merged
 	$(SIGNOFF) sim benches/outside.toml supply_ramp --corner tt --out build/sim/supply_ramp
 
 mismatch: libs merged
-	$(SIGNOFF) sim benches/outside.toml transitions --corner tt --out build/sim/mismatch
+	$(SIGNOFF) sim benches/outside.toml transitions_mismatch --corner tt --out build/sim/mismatch
 
 crossings: libs layout
 	$(PYTHON) scripts/crossings.py

@@ -275,3 +275,12 @@ numbering above.
      - The ladder has a vss port and the bodies are on it.
      - The converter and transitions rows, and comparator_offset.
      - yes
+
+The runs behind the "yes" entries: the ota_gain rows on the extracted OTA
+(67.7 dB at swing, ss and 70 C, 2026-12-21); ``signoff run
+signoff/mdac.toml`` on 2026-12-21, which ended in SIGNOFF PASS with the
+settling row at 0.169 LSB (ss, 0 C) and the layout fault caught by LVS; the
+OTA fault on a patched copy (46.9 to 58.0 dB at swing, 2026-12-20); the
+mdac_gain bench at tt, ss and ff (README, Results). The converter and
+transitions rows on the extracted MDAC at every corner, and the sampled
+rows, are judged by the sign-off run in CI.

@@ -166,10 +166,15 @@ Long benches on the raw extraction
    OTA's 12 devices became 55, mdac_caps' 48 became 168), and a 20 us
    piece of the converter took 1,218 s against about 810 s on the
    schematic. layout/merge.py joins the parallel fingers of each device
-   into one instance with its finger count, and the same piece took
-   774 s. The merged OTA reads 0.6 dB more gain at swing (ss, 70 C) than
-   the raw one, because the kit's corner threshold term is computed from
-   the whole width of an instance. signoff/mdac.toml judges the raw
+   into one instance, and the same piece took 774 s. The first merge gave
+   the instance the fingers' whole width with nf, and the kit's corner
+   threshold term, computed from the whole width of an instance, moved
+   the OTA: 0.6 dB more gain at swing and a settling error of 0.337 LSB at
+   ss and 0 C, over the 0.25 LSB row, against 0.169 LSB on the raw
+   extraction (settling bench, 2026-12-21). The merge now keeps one
+   finger's width with a multiplier m and the fingers' mean junctions:
+   0.1691 LSB and 67.73 dB at swing (ss, 70 C), against 0.1689 LSB and
+   67.7 dB on the raw extraction. signoff/mdac.toml judges the raw
    extraction and signoff/davric.toml the merged one.
 
 Clock generator and benches
@@ -330,4 +335,15 @@ slower still lands it, and ci_time stays in signoff/pending until
    runs at once, not the drawn MDAC. At that rate a transitions run would
    take about 130 min, over its own 120-minute limit, so ci_time stays
    listed.
+10. The supply-ramp run and the transitions run with mismatch (seed 1),
+    both at tt on the extracted MDAC and outside CI, were started on
+    2026-12-21 under the 120-minute limit of the converter configuration's
+    long benches and were stopped by it at 205 us of about 227 us and at
+    167 us of about 182 us, with their records lost. benches/outside.toml
+    now gives both benches 240 minutes (transitions_mismatch runs the
+    transitions deck under its own name for that). The whole of
+    ``.ci/run`` was started on clean clones of commits 15de258 and b7b9175
+    and stopped after 8 and 9 min to leave the machine to those runs,
+    since at this machine's rate its six long runs could not end within
+    their own 120 minutes.
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of Magic's extracted netlists into one device each, with nf."""
+"""Merge the parallel fingers of Magic's extracted netlists into one device each, with a multiplier."""
 
 import argparse
 import pathlib
 import re
 import sys
 
-SIZES = ("ad", "as", "pd", "ps", "w")
+SIZES = ("ad", "as", "pd", "ps")
 
 
 def parse_device(line):
@@ -17,23 +17,22 @@ def parse_device(line):
 
 def merge(lines):
     """Return the lines with each group of parallel transistors as one device."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         fields = line.split()
         if len(fields) > 6 and fields[0][0] in "Xx" and re.search(r"__[np]fet_", fields[5]):
             name, (drain, gate, source, body), model, values = parse_device(line)
             if set(values) != {"ad", "as", "pd", "ps", "w", "l"}:
                 raise ValueError(f"unexpected parameters on {name}: {line}")
-            key = (model, values["l"], gate, body, frozenset((drain, source)))
+            key = (model, values["w"], values["l"], gate, body, frozenset((drain, source)))
             if key not in groups:
                 groups[key] = {"name": name, "nodes": (drain, gate, source, body), "model": model,
-                               "l": values["l"], "nf": 0, **{size: 0.0 for size in SIZES}}
-                order.append(key)
+                               "w": values["w"], "l": values["l"], "count": 0,
+                               **{size: 0.0 for size in SIZES}}
                 out.append(key)
             group = groups[key]
             flipped = drain != group["nodes"][0]
-            group["nf"] += 1
-            group["w"] += float(values["w"])
+            group["count"] += 1
             group["ad"] += float(values["as" if flipped else "ad"])
             group["as"] += float(values["ad" if flipped else "as"])
             group["pd"] += float(values["ps" if flipped else "pd"])
@@ -44,9 +43,12 @@ def merge(lines):
     for item in out:
         if isinstance(item, tuple):
             group = groups[item]
+            # one finger's model evaluated once and multiplied, so binning and the corner terms see
+            # the drawn finger width; the junctions are the fingers' mean
+            count = group["count"]
             merged.append(f"{group['name']} {' '.join(group['nodes'])} {group['model']} "
-                          f"w={group['w']:.6g} l={group['l']} nf={group['nf']} "
-                          f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
+                          f"w={group['w']} l={group['l']} m={count} "
+                          + " ".join(f"{size}={group[size] / count:.6g}" for size in SIZES))
         else:
             merged.append(item)
     return merged

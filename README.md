@@ -24,39 +24,52 @@ digital correction uses from then on, so the ramp's linearity does not enter.
 
 ## Results
 
-The table gives each figure with its source: the schematic (kit
-transistors, passives and standard cells, with estimated wire loads) or the
-extracted MDAC (ota, cmfb and mdac_caps from Magic's extraction of the
-drawing, every other leaf from its schematic), and the run that made it.
-Runs named "sign-off run" are `signoff run signoff/davric.toml` from
-`.ci/run` on a fresh clone, CI=true and an empty HOME. Runs named
-"2026-12-21" are single `signoff sim` runs of this commit's benches on
-this machine.
+Each figure names its source and run. "Extracted" means ota, cmfb and
+mdac_caps from Magic's extraction of the drawing, merged by layout/merge.py
+as signoff/davric.toml uses them, with every other leaf from its schematic;
+"schematic" means every leaf from its schematic with estimated wire loads.
+Runs of 2026-12-21 are `signoff sim signoff/davric.toml BENCH` on this
+machine, at every corner of the row, on the netlists of this commit unless
+the source says "nf merge" (the first merge, before the change described
+in doc/failures.rst, Layout). The sign-off run of commit 0ec294e was
+`.ci/run` on a fresh clone, CI=true and an empty HOME.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
-| code_error_typ, code error at DC after calibration | within 1 LSB at tt | -0.109 LSB | | | schematic, sign-off run of 2026-12-20 on commit 0ec294e | yes |
-| code_error, same, every corner | within 1.5 LSB | -0.109 LSB | -0.038 LSB | +0.064 LSB | schematic, same run | yes |
-| power while converting | at most 1 mW at tt | 0.182 mW | (0.145 mW) | (0.246 mW) | schematic, same run | yes |
-| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.031 LSB | -0.047 LSB | +0.063 LSB | schematic, same run | yes |
-| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C | | 0.169 LSB (0 C), 0.088 LSB (70 C) | | extracted, `signoff run signoff/mdac.toml`, 2026-12-21 (SIGNOFF PASS) | yes |
-| pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | | 74.5 deg (0 C) | | extracted, loopgain bench, 2026-12-20 | yes |
-| ota_gain_swing, open loop with each output 0.4 V from vcm | at least 67 dB, 0 and 70 C | | 68.3 dB (70 C) | | extracted, ota_gain bench, 2026-12-20 | yes |
-| mdac_gain_first, mdac_gain_back, one nominal sample | 1.96 to 2.04 | 2.0015, 1.9981 | 1.9813, 1.9880 | 1.9749, 1.9870 | tt schematic, ss and ff extracted, mdac_gain bench, 2026-12-21 | yes |
-| mdac_step_ratio, one nominal sample | within 0.1 % | +0.003 % | +0.009 % | -0.005 % | same runs | yes |
+| code_error_typ, code error at DC after calibration | within 1 LSB at tt | -0.109 LSB | | | schematic, sign-off run of commit 0ec294e | yes |
+| code_error, same, every corner | within 1.5 LSB | -0.109 LSB | -0.038 LSB | +0.064 LSB | same | yes |
+| power while converting | at most 1 mW at tt | 0.182 mW | (0.145 mW) | (0.246 mW) | same | yes |
+| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.031 LSB | -0.047 LSB | +0.063 LSB | same | yes |
+| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C | | 0.169 LSB (0 C), 0.088 LSB (70 C) | | extracted, 2026-12-21; the raw extraction gave 0.169 and 0.088 LSB in `signoff run signoff/mdac.toml` (SIGNOFF PASS) | yes |
+| pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | 80.6 deg | 74.5 deg | 79.7 deg | extracted, 2026-12-21 | yes |
+| pm_cm, lowest of the same four | at least 45 deg, 0 and 70 C | 88.7 deg | 87.7 deg | 89.0 deg | extracted, 2026-12-21 | yes |
+| startup, bias and output common mode settled | at most 50 us | 9.7 us | 11.4 us | 10.9 us | extracted (nf merge), 2026-12-21 | yes |
+| ota_gain_mid, open loop at mid swing | at least 72 dB, 0 and 70 C | 73.98 dB | 73.80 dB | 73.82 dB | extracted, 2026-12-21 | yes |
+| ota_gain_swing, each output 0.4 V from vcm | at least 67 dB, 0 and 70 C | 71.22 dB | 67.73 dB | 71.66 dB | extracted, 2026-12-21 | yes |
+| comparator_offset_hi, sigma of 10 samples | at most 15 mV | 8.72 mV | 9.07 mV | 8.34 mV | schematic (no drawn leaf), 2026-12-21 | yes |
+| comparator_offset_lo, sigma of 10 samples | at most 15 mV | 5.26 mV | 5.54 mV | 5.00 mV | same | yes |
+| comparator_decision, 1 mV overdrive, every sample | at most 3 ns | 1.07 ns | 1.55 ns | 0.81 ns | same | yes |
+| mdac_gain_first, every one of 10 samples | 1.96 to 2.04 | 1.9780 to 1.9789 | 1.9807 to 1.9864 | 1.9740 to 1.9752 | extracted (nf merge), 2026-12-21 | yes |
+| mdac_gain_back, every one of 10 samples | 1.96 to 2.04 | 1.9868 to 1.9877 | 1.9870 to 1.9890 | 1.9863 to 1.9882 | same | yes |
+| mdac_step_ratio, every one of 10 samples | within 0.1 % | -0.017 to +0.010 % | -0.012 to +0.003 % | -0.008 to +0.004 % | same | yes |
+| ramp_margin | at least 1.6 | 3.12 | 2.02 | 5.03 | schematic (no drawn leaf), 2026-12-21 | yes |
+| input_switch_ron, worst over 0.5 to 1.3 V | at most 300 ohm | 92.3 ohm | 102.5 ohm | 94.9 ohm | same | yes |
 
 Code errors are the worst of eight levels from -0.72 V to +0.73 V, with
 gain and offset removed by a least-squares line, on `dout` with
-`dout_fine`. Power at ss and ff is in brackets because the specification
-states it at tt only. The ss mdac_gain run had three idle clocks before its
-first sample and the tt run reltol 1e-4 (doc/failures.rst, Simulation time);
-the deck now has eight idle clocks and reltol 3e-4.
+`dout_fine`. Each figure of a row with two temperatures is the lower one.
+Power at ss and ff is in brackets because the specification states it at
+tt only. With the merge of this commit the nominal mdac_gain run at ff gave
+1.9748 and 1.9870 with a step ratio of +0.023 % (2026-12-21).
 
-The converter, transitions, power, startup and loop-gain rows at every
-corner, the mismatch rows (comparator_offset and mdac_gain with ten samples
-a corner) and the fault entries are judged on the extracted MDAC by the
-sign-off run in CI, which prints its table and signoff/pending. Of the
-long runs outside CI, the crossed corners are in doc/corners.rst.
+The converter and transitions rows have no complete run on the extracted
+MDAC yet. Each such run simulates about 165 to 182 us, and on this machine
+on 2026-12-21 a run cost 30 to 43 s of CPU per simulated us, so the six of
+them could not end within their 120-minute limit here. Their figures above
+are from the schematic, and the sign-off run in CI judges them on the
+extracted MDAC. Calibration from a supply ramp and the transitions run with
+mismatch are listed in signoff/pending until their runs end. The crossed
+corners are in doc/corners.rst.
 
 During the converter and transitions runs ngspice prints "XSPICE time is
 behind vtime" from the controller's d_cosim instance, 75 to 323 times a
@@ -83,8 +96,8 @@ three drawn leaves: DRC in Magic and KLayout, LVS, capacitance extraction,
 the settling row on the extracted MDAC alone, and a layout fault (one unit
 of C1 wired to C3's bottom plate) that LVS must refuse. signoff/davric.toml
 judges the whole converter with those leaves taken from Magic's extraction,
-each device's fingers merged into one instance by layout/merge.py (`make
-merged`), and every other leaf from its schematic.
+the fingers of each device merged by layout/merge.py into one finger with a
+multiplier (`make merged`), and every other leaf from its schematic.
 
 ## Use
 
