@@ -328,13 +328,13 @@ slower still lands it, and ci_time stays in signoff/pending until
    switch-timing error of "Calibrated weight 0.36 % low" above. Not kept.
 9. With seven long runs sharing this machine on 2026-12-21, the transitions
    bench at tt on the extracted MDAC reached 102 us in 73 min, about 43 s
-   of CPU per simulated us, three times the 14 s of a lone run on an idle
-   machine, and a 4 us piece of the converter cost the same on the
-   extracted MDAC, on the schematic and on the cells of commit ba64956
-   (203, 188 and 184 s). The cost is the machine's throughput with many
-   runs at once, not the drawn MDAC. At that rate a transitions run would
-   take about 130 min, over its own 120-minute limit, so ci_time stays
-   listed.
+   of CPU per simulated us, and later the same day three long runs alone
+   on the machine still took 42 to 44 s, three times the 14 s that the
+   review measured on an idle machine. A 4 us piece of the converter cost
+   the same on the extracted MDAC, on the schematic and on the cells of
+   commit ba64956 (203, 188 and 184 s), so the drawn MDAC is not the
+   cause. At that rate a transitions run takes about 130 min, over its own
+   120-minute limit, so ci_time stays listed.
 10. The supply-ramp run and the transitions run with mismatch (seed 1),
     both at tt on the extracted MDAC and outside CI, were started on
     2026-12-21 under the 120-minute limit of the converter configuration's

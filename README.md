@@ -64,7 +64,7 @@ tt only. With the merge of this commit the nominal mdac_gain run at ff gave
 
 The converter and transitions rows have no complete run on the extracted
 MDAC yet. Each such run simulates about 165 to 182 us, and on this machine
-on 2026-12-21 a run cost 30 to 43 s of CPU per simulated us, so the six of
+on 2026-12-21 a run cost 30 to 44 s of CPU per simulated us, so the six of
 them could not end within their 120-minute limit here. Their figures above
 are from the schematic, and the sign-off run in CI judges them on the
 extracted MDAC. Calibration from a supply ramp and the transitions run with
