@@ -346,4 +346,9 @@ slower still lands it, and ci_time stays in signoff/pending until
     and stopped after 8 and 9 min to leave the machine to those runs,
     since at this machine's rate its six long runs could not end within
     their own 120 minutes.
+11. With 240 minutes the supply-ramp run was started again on 2026-12-21,
+    next to a converter run at tt on the extracted MDAC with the merge of
+    commit a92fe8e, outside signoff so that no limit applied. At 42 to 50
+    s of CPU per simulated us neither could end that day, and both were
+    stopped, at 114 us and 55 us, with no figure.
 
