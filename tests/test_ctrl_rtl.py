@@ -91,16 +91,21 @@ def parse_log(path):
 
 # bench build and run
 
-@pytest.fixture(scope="module")
-def bench():
+def compile_bench(top, *sources):
+    """(vvp, image) of tb/{top}.sv with the given rtl files, built by Icarus."""
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "Icarus Verilog (iverilog and vvp) is required"
     BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "davric_ctrl_tb.vvp"
-    subprocess.run([iverilog, "-g2012", "-o", str(image), str(ROOT / "tb" / "davric_ctrl_tb.sv"),
-                    str(ROOT / "rtl" / "davric_solve.sv"), str(ROOT / "rtl" / "davric_ctrl.sv")],
+    image = BUILD / f"{top}.vvp"
+    files = [ROOT / "tb" / f"{top}.sv", *(ROOT / "rtl" / source for source in sources)]
+    subprocess.run([iverilog, "-g2012", "-o", str(image), *map(str, files)],
                    check=True, capture_output=True, text=True)
     return vvp, image
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return compile_bench("davric_ctrl_tb", "davric_solve.sv", "davric_ctrl.sv")
 
 
 def simulate(bench, name, settings, levels):
@@ -371,12 +376,7 @@ def solve_case_line(sums, pairs):
 
 
 def test_solver_matches_reference():
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    assert iverilog and vvp, "Icarus Verilog (iverilog and vvp) is required"
-    BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "davric_solve_tb.vvp"
-    subprocess.run([iverilog, "-g2012", "-o", str(image), str(ROOT / "tb" / "davric_solve_tb.sv"),
-                    str(ROOT / "rtl" / "davric_solve.sv")], check=True, capture_output=True, text=True)
+    vvp, image = compile_bench("davric_solve_tb", "davric_solve.sv")
 
     # the known cases that S(1) = 4 kept can hold, then seeded random sums
     cases = []
