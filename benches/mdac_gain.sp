@@ -71,9 +71,9 @@ amodes [d_idle d_sample d_first d_amp d_resamp d_dac_p d_dac_z d_dac_n]
 .ic v(xmdac.cmfb)=0.72
 .ic v(cmp_hi)=0 v(cmp_lo)=0
 
-* against reltol 1e-4, 3e-4 moved the gains by 2e-4 and the step ratio by 0.002 % at tt;
-* 1e-3 loses the first conversion
-.options reltol=3e-4
+* 1e-3 loses the first conversion, and 3e-4 held x = 0.1 V 6.2 mV low in clock 1 in one
+* mismatch sample at ff, which 1e-4 holds on the residue line
+.options reltol=1e-4
 .save v(outp) v(outn) v(diff) v(xclkgen.phih_early) v(s_samp) v(s_dp) v(s_dn) v(vdd)
 
 .control

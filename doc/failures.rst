@@ -97,14 +97,41 @@ Cascode length fault no longer reaches pm_diff
    fault is now the cascodes drawn at L 0.15, which the ota_gain swing
    row catches at every corner (46.9 to 58.0 dB on the patched copy).
 
-Back-end compression on the extracted MDAC
+Back-end step smaller at d = -1 on the extracted MDAC
    At the crossed corners (``make crossings``, 2026-12-20) the mdac_gain
-   bench read the back end's compression at 0.4 V below vcm on each output
-   as -0.60 to -0.87 % on the extracted MDAC, against -0.03 to -0.13 % on
-   the schematic, and clock 1's gain as 1.975 to 1.981 against the back
-   end's 1.986 to 1.990. The gain and step rows still hold with wide room.
-   The cause is not found yet. The model takes both sets of figures from
-   this bench, so the converter's INL will show what it costs.
+   bench read the back end's compression at -0.8 V as -0.60 to -0.87 % on
+   the extracted MDAC, against -0.03 to -0.13 % on the schematic. The
+   point at -0.8 V is the one conversion with d = -1, so the figure holds
+   the step at d = -1 as well as the swing. The whole converter on the
+   extracted MDAC at tt (commit d40b669 with KLU, 2026-12-21) showed what
+   it costs: beta 0.50315, worst code error 0.81 LSB, and transition DNL
+   of +0.41 LSB at every lower transition of d(2) and -0.41 LSB at every
+   upper one, against 1 and 0.5 LSB.
+
+   Cause, found with the mdac_gain deck at tt, one run each (2026-12-21):
+   the extracted mdac_caps alone gave -0.73 %, the extracted OTA or CMFB
+   alone -0.17 % and -0.18 %. The schematic's devices with the extracted
+   wiring capacitors gave -0.74 %, so the wiring does it, and of its
+   groups only the 40 capacitors between the top plates of C1 and the
+   switch controls did (-0.82 %). Among them s_b1vcm_b, the control of b1's
+   switch to vcm, put 0.75 fF on t1p and 0.65 fF on xp and 0.03 fF on each
+   of t1n and xn. That control falls at the rise of ``phia_dac`` only when
+   d = 0, while t1 is on x, so one side's summing node took about 2.5 fC
+   more at d = 0 than at d = +-1, which is a step larger on one side of
+   zero than on the other. The feeds of t1p and xp come down from the array
+   beside the left edge of that pmos switch.
+
+   Fix: the b1 switch to vcm stands one place further in, behind b1's
+   input switch, and now puts 0.16 and 0.14 fF on t1p and xp. The
+   compression at -0.8 V reads -0.24 %. s_samp_b now stands beside the
+   feeds (0.94 and 0.82 fF); it moves only while t1 and x float after the
+   sample, the same at every decision, so clock 1's offset went from -4.1
+   to -10.2 mV, which the 1.5-bit redundancy and the offset removal
+   absorb. signoff run signoff/mdac.toml on the new drawing: SIGNOFF PASS,
+   settling 0.179 LSB at ss (2026-12-21). Tried first without effect: a
+   2 um met3 pitch between the DAC select drops and the quiet feeds (0.65
+   and 0.57 fF), and a vdd met2 shield under each feed across the pmos row
+   (0.75 and 0.65 fF).
 
 Residue step when t1 opens
    In the mdac_gain deck at tt on the schematic (2026-12-20) the residue
@@ -269,8 +296,12 @@ First conversion lost in the mdac_gain deck
    At reltol 1e-3 the mdac_gain deck's first conversion held 0.389 V after
    clock 1 for a 0.4 V input, about half the residue, so the post script
    found it 843 mV off the residue line (tt, schematic, 2026-12-21). At
-   3e-4 and 1e-4 every conversion lies on the line, and the deck runs at
-   3e-4.
+   3e-4 and 1e-4 every conversion lay on the line, and the deck ran at
+   3e-4 to save time. In the sign-off run of commit 9dc4807 (2026-12-21)
+   sample 6 at ff held x = 0.1 V at 0.18980 V after clock 1, 6.2 mV
+   under the line, and the post script refused the run. The same deck at
+   1e-4 gave 0.19603 V and every other point within 0.4 mV of the run at
+   3e-4, so the deck runs at 1e-4 again.
 
 Simulation time
 ---------------
@@ -307,8 +338,9 @@ slower still lands it, and ci_time stays in signoff/pending until
    extraction for a 20 us piece.
 6. The mdac_gain deck, 30 runs a CI at 263 s each at tt. reltol 3e-4
    instead of 1e-4 took 202 s at tt and moved the gains by 2e-4 and the
-   step ratio by 0.002 %, and it is kept (193 s at ff on the extracted
-   MDAC). Three idle clocks before the first sample instead of eight
+   step ratio by 0.002 %, and it was kept (193 s at ff on the extracted
+   MDAC) until it lost a conversion in one mismatch sample at ff ("First
+   conversion lost in the mdac_gain deck", above). Three idle clocks before the first sample instead of eight
    saved another 40 s at tt, but at ff the two conversions of x = 0.4 V
    were held 112 uV apart in clock 1, so the common-mode loop had not
    settled, and the eight clocks stay. reltol 1e-3 lost the first
@@ -351,4 +383,17 @@ slower still lands it, and ci_time stays in signoff/pending until
     commit a92fe8e, outside signoff so that no limit applied. At 42 to 50
     s of CPU per simulated us neither could end that day, and both were
     stopped, at 114 us and 55 us, with no figure.
-
+12. KLU (``option klu``) on the converter deck's first 4 us at tt on the
+    extracted MDAC, alone on the machine (2026-12-21): 44 s of CPU against
+    63 s with the default solver. Whole runs at tt with KLU (layout of
+    commit d40b669, seven long runs sharing the machine) took 3,900 s
+    (converter) and 4,719 s (transitions) of CPU. But the converter
+    deck's first 2 us at ff with KLU had reached 0.3 us after 596 s, where
+    the default solver ran them in 44 s, and with KLU the mdac_gain deck
+    moved clock 1's gain by 7e-4 and two of ten comparator_offset runs at
+    tt ended their trip search more than 1 mV off. Not kept.
+13. ``option xtrtol=2`` with KLU on the same whole runs at tt: 23 % fewer
+    Newton iterations and 3,072 s and 3,705 s of CPU, but against the KLU
+    runs at trtol 1 the code errors moved by up to 0.039 LSB and the
+    transition DNL by 0.031 LSB, over the 0.02 LSB that a kept setting may
+    move them. Not kept.
