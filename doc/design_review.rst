@@ -276,11 +276,13 @@ numbering above.
      - The converter and transitions rows, and comparator_offset.
      - yes
 
-The runs behind the "yes" entries: the ota_gain rows on the extracted OTA
-(67.7 dB at swing, ss and 70 C, 2026-12-21); ``signoff run
-signoff/mdac.toml`` on 2026-12-21, which ended in SIGNOFF PASS with the
-settling row at 0.169 LSB (ss, 0 C) and the layout fault caught by LVS; the
-OTA fault on a patched copy (46.9 to 58.0 dB at swing, 2026-12-20); the
-mdac_gain bench at tt, ss and ff (README, Results). The converter and
-transitions rows on the extracted MDAC at every corner, and the sampled
-rows, are judged by the sign-off run in CI.
+The runs behind the "yes" entries: ``.ci/run`` on a clean clone of commit
+7f62285 (2026-12-21), whose ``signoff run`` gave SIGNOFF PASS on
+signoff/mdac.toml (settling 0.179 LSB at ss and 0 C on the raw extraction,
+the layout fault caught by LVS) and met every transistor row of
+signoff/davric.toml at every corner on the extracted MDAC: the ota_gain
+rows (67.73 dB at swing, ss and 70 C), the sampled comparator and mdac_gain
+rows, and the converter and transitions rows (worst code error -0.201 LSB,
+worst transition DNL -0.156 LSB, both at ss); the OTA fault on a patched
+copy in the same run; the mdac_gain bench at tt, ss and ff (README,
+Results).

@@ -397,3 +397,10 @@ slower still lands it, and ci_time stays in signoff/pending until
     runs at trtol 1 the code errors moved by up to 0.039 LSB and the
     transition DNL by 0.031 LSB, over the 0.02 LSB that a kept setting may
     move them. Not kept.
+14. ``.ci/run`` on clean clones on 2026-12-21, CI=true and an empty HOME:
+    commit 9dc4807 took 4,166 s, with three outside-CI runs at nice 19
+    beside it, and failed on one mdac_gain sample ("First conversion lost
+    in the mdac_gain deck", above); commit 7f62285 took 3,432 s and passed,
+    with every transistor row of signoff/davric.toml met at every corner
+    on the extracted MDAC. Still over the 45 min aimed at, so ci_time stays
+    listed.

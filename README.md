@@ -28,53 +28,58 @@ Each figure names its source and run. "Extracted" means ota, cmfb and
 mdac_caps from Magic's extraction of the drawing, merged by layout/merge.py
 as signoff/davric.toml uses them, with every other leaf from its schematic;
 "schematic" means every leaf from its schematic with estimated wire loads.
-Runs of 2026-12-21 are `signoff sim signoff/davric.toml BENCH` on this
-machine, at every corner of the row, on the netlists of this commit unless
-the source says "nf merge" (the first merge, before the change described
-in doc/failures.rst, Layout). The sign-off run of commit 0ec294e was
-`.ci/run` on a fresh clone, CI=true and an empty HOME.
+The sign-off run of commit 7f62285 is `.ci/run` on a fresh clone on this
+machine on 2026-12-21, CI=true and an empty HOME, which runs `signoff run`
+on both configurations; its figures are the worst over the samples and the
+temperatures of each row.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
-| code_error_typ, code error at DC after calibration | within 1 LSB at tt | -0.109 LSB | | | schematic, sign-off run of commit 0ec294e | yes |
-| code_error, same, every corner | within 1.5 LSB | -0.109 LSB | -0.038 LSB | +0.064 LSB | same | yes |
-| power while converting | at most 1 mW at tt | 0.182 mW | (0.145 mW) | (0.246 mW) | same | yes |
-| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.031 LSB | -0.047 LSB | +0.063 LSB | same | yes |
-| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C | | 0.169 LSB (0 C), 0.088 LSB (70 C) | | extracted, 2026-12-21; the raw extraction gave 0.169 and 0.088 LSB in `signoff run signoff/mdac.toml` (SIGNOFF PASS) | yes |
-| pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | 80.6 deg | 74.5 deg | 79.7 deg | extracted, 2026-12-21 | yes |
-| pm_cm, lowest of the same four | at least 45 deg, 0 and 70 C | 88.7 deg | 87.7 deg | 89.0 deg | extracted, 2026-12-21 | yes |
-| startup, bias and output common mode settled | at most 50 us | 9.7 us | 11.4 us | 10.9 us | extracted (nf merge), 2026-12-21 | yes |
-| ota_gain_mid, open loop at mid swing | at least 72 dB, 0 and 70 C | 73.98 dB | 73.80 dB | 73.82 dB | extracted, 2026-12-21 | yes |
-| ota_gain_swing, each output 0.4 V from vcm | at least 67 dB, 0 and 70 C | 71.22 dB | 67.73 dB | 71.66 dB | extracted, 2026-12-21 | yes |
-| comparator_offset_hi, sigma of 10 samples | at most 15 mV | 8.72 mV | 9.07 mV | 8.34 mV | schematic (no drawn leaf), 2026-12-21 | yes |
+| code_error_typ, code error at DC after calibration | within 1 LSB at tt | +0.177 LSB |  |  | extracted, sign-off run of commit 7f62285 | yes |
+| code_error, same, every corner | within 1.5 LSB | +0.177 LSB | -0.201 LSB | +0.176 LSB | same | yes |
+| power while converting | at most 1 mW at tt | 0.178 mW | (0.142 mW) | (0.240 mW) | same | yes |
+| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.094 LSB | -0.156 LSB | +0.094 LSB | same | yes |
+| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C |  | 0.177 LSB |  | same; the raw extraction gave 0.179 LSB in the same run (signoff/mdac.toml, SIGNOFF PASS) | yes |
+| pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | 80.6 deg | 74.6 deg | 79.8 deg | same | yes |
+| pm_cm, lowest of the same four | at least 45 deg, 0 and 70 C | 88.7 deg | 87.7 deg | 89.0 deg | same | yes |
+| startup, bias and output common mode settled | at most 50 us | 9.7 us | 11.2 us | 15.5 us | same | yes |
+| ota_gain_mid, open loop at mid swing | at least 72 dB, 0 and 70 C | 73.98 dB | 73.80 dB | 73.82 dB | same | yes |
+| ota_gain_swing, each output 0.4 V from vcm | at least 67 dB, 0 and 70 C | 71.22 dB | 67.73 dB | 71.66 dB | same | yes |
+| comparator_offset_hi, sigma of 10 samples | at most 15 mV | 8.72 mV | 9.07 mV | 8.34 mV | same (no drawn leaf) | yes |
 | comparator_offset_lo, sigma of 10 samples | at most 15 mV | 5.26 mV | 5.54 mV | 5.00 mV | same | yes |
 | comparator_decision, 1 mV overdrive, every sample | at most 3 ns | 1.07 ns | 1.55 ns | 0.81 ns | same | yes |
-| mdac_gain_first, every one of 10 samples | 1.96 to 2.04 | 1.9780 to 1.9789 | 1.9807 to 1.9864 | 1.9740 to 1.9752 | extracted (nf merge), 2026-12-21 | yes |
-| mdac_gain_back, every one of 10 samples | 1.96 to 2.04 | 1.9868 to 1.9877 | 1.9870 to 1.9890 | 1.9863 to 1.9882 | same | yes |
-| mdac_step_ratio, every one of 10 samples | within 0.1 % | -0.017 to +0.010 % | -0.012 to +0.003 % | -0.008 to +0.004 % | same | yes |
-| ramp_margin | at least 1.6 | 3.12 | 2.02 | 5.03 | schematic (no drawn leaf), 2026-12-21 | yes |
+| mdac_gain_first, every one of 10 samples | 1.96 to 2.04 | 1.9786 to 1.9799 | 1.9811 to 1.9820 | 1.9746 to 1.9756 | same | yes |
+| mdac_gain_back, every one of 10 samples | 1.96 to 2.04 | 1.9867 to 1.9889 | 1.9863 to 1.9891 | 1.9871 to 1.9881 | same | yes |
+| mdac_step_ratio, every one of 10 samples | within 0.1 % | -0.013 to +0.013 % | -0.017 to +0.019 % | -0.015 to +0.003 % | same | yes |
+| ramp_margin | at least 1.6 | 3.12 | 2.02 | 5.03 | same (no drawn leaf) | yes |
 | input_switch_ron, worst over 0.5 to 1.3 V | at most 300 ohm | 92.3 ohm | 102.5 ohm | 94.9 ohm | same | yes |
 
 Code errors are the worst of eight levels from -0.72 V to +0.73 V, with
 gain and offset removed by a least-squares line, on `dout` with
-`dout_fine`. Each figure of a row with two temperatures is the lower one.
+`dout_fine`. Each figure of a row with two temperatures is the worse one.
 Power at ss and ff is in brackets because the specification states it at
-tt only. With the merge of this commit the nominal mdac_gain run at ff gave
-1.9748 and 1.9870 with a step ratio of +0.023 % (2026-12-21).
+tt only. Calibration gave beta 0.50314 (tt), 0.50333 (ss) and 0.50313 (ff)
+in the converter runs, and the transitions runs the same within 1e-5. The
+whole `.ci/run` took 3,432 s, the converter run at ss 3,223 s of it and
+the transitions run at ss 3,381 s, from their run folders' file times.
 
-The converter and transitions rows have no complete run on the extracted
-MDAC yet. Each such run simulates about 165 to 182 us, and on this machine
-on 2026-12-21 a run cost 30 to 44 s of CPU per simulated us, so the six of
-them could not end within their 120-minute limit here. Their figures above
-are from the schematic, and the sign-off run in CI judges them on the
-extracted MDAC. Calibration from a supply ramp and the transitions run with
-mismatch are listed in signoff/pending until their runs end. The crossed
-corners are in doc/corners.rst.
+On the drawing of commit d40b669 the whole converter at tt (runs of
+2026-12-21 with KLU, doc/failures.rst, Simulation time) calibrated to beta
+0.50315 with a worst code error of 0.81 LSB and a transition DNL of +-0.41
+LSB, because the control of b1's switch to vcm coupled to the p side's
+summing node only when d = 0. The drawing of this commit moves that switch
+away (doc/failures.rst, "Back-end step smaller at d = -1 on the extracted
+MDAC"). On the earlier drawing the converter from a 10 us supply ramp
+(`make supply_ramp`) calibrated with cal_fail low and a worst code error of
+0.81 LSB, and the transitions run with mismatch, seed 1 (`make mismatch`),
+with cal_fail low and a worst DNL of -0.41 LSB. Neither has run on this
+drawing yet, and both stay in signoff/pending. The crossed corners are in
+doc/corners.rst.
 
 During the converter and transitions runs ngspice prints "XSPICE time is
-behind vtime" from the controller's d_cosim instance, 75 to 323 times a
-run. In the sign-off run of commit 0ec294e the Verilator side was ahead of
-the analog one by at most 9 ps (counted from the run logs), against the
+behind vtime" from the controller's d_cosim instance, 279 to 658 times a
+run. In the sign-off run of commit 7f62285 the Verilator side was ahead of
+the analog one by at most 8.3 ps (counted from the run logs), against the
 100 ns half period of the 5 MHz clock and the smallest clkgen timing margin
 of 0.60 ns (b3 meeting the output after the input lets go, at ff, in the
 clkgen bench of 2026-12-20).
