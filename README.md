@@ -59,7 +59,7 @@ gain and offset removed by a least-squares line, on `dout` with
 `dout_fine`. Each figure of a row with two temperatures is the worse one.
 Power at ss and ff is in brackets because the specification states it at
 tt only. Calibration gave beta 0.50314 (tt), 0.50333 (ss) and 0.50313 (ff)
-in the converter runs, and the transitions runs the same within 1e-5. The
+in the converter runs, and the transitions runs the same within 2e-5. The
 whole `.ci/run` took 3,432 s, the converter run at ss 3,223 s of it and
 the transitions run at ss 3,381 s, from their run folders' file times.
 
