@@ -340,8 +340,8 @@ slower still lands it, and ci_time stays in signoff/pending until
    instead of 1e-4 took 202 s at tt and moved the gains by 2e-4 and the
    step ratio by 0.002 %, and it was kept (193 s at ff on the extracted
    MDAC) until it lost a conversion in one mismatch sample at ff ("First
-   conversion lost in the mdac_gain deck", above). Three idle clocks before the first sample instead of eight
-   saved another 40 s at tt, but at ff the two conversions of x = 0.4 V
+   conversion lost in the mdac_gain deck", above). Three idle clocks
+   before the first sample instead of eight saved another 40 s at tt, but at ff the two conversions of x = 0.4 V
    were held 112 uV apart in clock 1, so the common-mode loop had not
    settled, and the eight clocks stay. reltol 1e-3 lost the first
    conversion, and ``option chgtol=1e-13`` (157 s) moved the step ratio by

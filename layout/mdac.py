@@ -605,11 +605,8 @@ BOTTOM_TRACKS = ["b1p", "b3p", "b1n", "b3n", "vss"]
 def draw_mdac_caps():
     lay = Layout("mdac_caps")
 
-    # each side from the DAC switches outward in to the summing-node switches, which meet in the middle.
-    # b1v stands one switch further in than the others of b1: the t1p and xp feeds come down
-    # beside its left edge, and its gate edge at d = 0 then put 0.75 and 0.65 fF on t1p and xp
-    # and nothing on the n side, which made the back end's step 0.7 % smaller at d = -1 than at
-    # d = +1. One switch further in it puts 0.16 and 0.14 fF there.
+    # each side from the DAC switches outward in to the summing-node switches, which meet in the middle;
+    # b1v behind s1, clear of the t1p and xp feeds, which its d = 0 edge would reach
     nrow, prow = [], []
     for s in "pn":
         x, t1, b1, b3, out, inp = "x" + s, "t1" + s, "b1" + s, "b3" + s, "out" + s, "in" + s
