@@ -341,12 +341,12 @@ slower still lands it, and ci_time stays in signoff/pending until
    step ratio by 0.002 %, and it was kept (193 s at ff on the extracted
    MDAC) until it lost a conversion in one mismatch sample at ff ("First
    conversion lost in the mdac_gain deck", above). Three idle clocks
-   before the first sample instead of eight saved another 40 s at tt, but at ff the two conversions of x = 0.4 V
-   were held 112 uV apart in clock 1, so the common-mode loop had not
-   settled, and the eight clocks stay. reltol 1e-3 lost the first
-   conversion, and ``option chgtol=1e-13`` (157 s) moved the step ratio by
-   0.04 %, which the rows cannot afford. Runs of 2026-12-21 with other
-   runs sharing the machine.
+   before the first sample instead of eight saved another 40 s at tt, but
+   at ff the two conversions of x = 0.4 V were held 112 uV apart in clock
+   1, so the common-mode loop had not settled, and the eight clocks stay.
+   reltol 1e-3 lost the first conversion, and ``option chgtol=1e-13`` (157
+   s) moved the step ratio by 0.04 %, which the rows cannot afford. Runs
+   of 2026-12-21 with other runs sharing the machine.
 7. Solver settings on the transitions deck's first 12 us at tt on the
    extracted MDAC, with other runs sharing the machine (2026-12-21): the
    default took 565 s for 21,676 timepoints, ``option chgtol=1e-13`` 295 s
