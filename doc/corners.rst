@@ -28,12 +28,16 @@ ff_high_rc                ff      1.9 V  70 C high         RC delays against gat
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-20,
-on the working tree of the commit that adds this file, with the drawn
-ota, cmfb and mdac_caps simulated from Magic's extracted netlists and every
-other leaf from its schematic. The startup, ramp, input_switch and clkgen
-benches at ff_high_rc finished after the table was first drawn up, in the
-same run.
+The drawn ota, cmfb and mdac_caps are simulated from Magic's extracted
+netlists and every other leaf from its schematic. The loopgain and
+mdac_gain figures come from ``scripts/crossings.py --only mdac_gain
+loopgain`` on 2026-12-21, on the drawing of commit 91e8318, in which b1's
+switch to vcm stands one place further in (Design failures,
+"Back-end step smaller at d = -1 on the extracted MDAC"). Every other figure comes
+from one run of ``make crossings`` on 2026-12-20, on the working tree of
+the commit that adds this file; the cells of those benches have not
+changed since. The startup, ramp, input_switch and clkgen benches at
+ff_high_rc finished after the table was first drawn up, in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +77,7 @@ same run.
    * - loopgain, pm_diff_deg (at least 60 deg)
      - 81.4
      - 80.8
-     - 79.7
+     - 79.8
      - 79.0
      - 82.0
      - 73.8
@@ -87,37 +91,37 @@ same run.
      - 91.9
      - 88.3
    * - loopgain, tau_amp_ns (no row)
-     - 7.86
+     - 7.87
      - 5.92
      - 5.54
      - 6.64
      - 6.73
-     - 4.49
+     - 4.51
      - 8.06
    * - mdac_gain, gain_first (1.96 to 2.04)
-     - 1.9814
-     - 1.9756
+     - 1.9815
+     - 1.9755
      - 1.9746
-     - 1.9776
+     - 1.9775
      - 1.9791
-     - 1.9757
+     - 1.9756
      - 1.9803
    * - mdac_gain, gain_back (1.96 to 2.04)
-     - 1.9891
+     - 1.9890
      - 1.9870
      - 1.9856
      - 1.9872
-     - 1.9876
-     - 1.9863
-     - 1.9897
+     - 1.9874
+     - 1.9862
+     - 1.9898
    * - mdac_gain, step_ratio_pct (within 0.1 %)
-     - 0.0011
-     - 0.0038
-     - -0.0062
-     - 0.0064
-     - -0.0042
-     - 0.0002
-     - -0.0008
+     - -0.0009
+     - 0.0031
+     - -0.0047
+     - 0.0031
+     - -0.0147
+     - 0.0032
+     - -0.0053
    * - comparator_offset, decision_ns (at most 3 ns)
      - 1.41
      - 0.93
@@ -155,9 +159,13 @@ Figures in bold miss their row. The ota_gain rows miss at ff_low_supply:
 the fast corner's larger current raises the saturation voltages of the fold
 sources and PMOS cascodes by 15 to 20 mV, and at 1.7 V the PMOS side has
 only 0.4 V for both at a 1.3 V output. It is listed in signoff/pending with
-its figure. doc/failures.rst records the attempts on the OTA's gain at swing.
+its figure. The mdac_gain run at that crossing puts the back end's
+compression at -0.8 V at -0.18 % and clock 1's at +0.03 %, inside the
+spread of the crossings where the gain rows are met. Design failures,
+"Amplifier", records the attempts on the OTA's gain at swing.
 
 The nominal comparator offsets at the crossings lie between 2.2 and 3.9 mV,
 well inside the 15 mV sigma of the mismatch row. The back end's compression
-at -0.8 V on the extracted MDAC (-0.60 to -0.87 %) is far above the
-schematic's (-0.03 to -0.13 %), which doc/failures.rst records as open.
+at -0.8 V on the extracted MDAC reads -0.18 to -0.27 % at the crossings,
+against -0.60 to -0.87 % on the drawing of 2026-12-20 and -0.03 to -0.13 %
+on the schematic. Design failures records the cause and the fix.

@@ -152,8 +152,9 @@ for the MDAC layout.
        must see the decision on its own side of the transition before it
        takes a flip.
      - Controller RTL test of the wait and of a search that never leaves
-       zero. A converter run from a supply ramp is listed as open.
-     - RTL test now; supply-ramp run later
+       zero. The converter run from a 10 us supply ramp with the real
+       wait (README, Results).
+     - yes
    * - 11
      - No configuration checks the drawn MDAC for DRC and LVS, so a spacing
        error or two capacitor units exchanged between C1 and C3 would pass
@@ -162,8 +163,10 @@ for the MDAC layout.
      - The MDAC, once drawn, gets a configuration of kind analog with its
        DRC, LVS and extracted settling and loop-gain benches, and the
        transitions bench uses that same extracted netlist.
-     - The MDAC layout and its configuration, listed as open.
-     - later
+     - signoff run signoff/mdac.toml (DRC in Magic and KLayout, LVS,
+       extraction, settling), with the layout fault caught by LVS, and the
+       converter and transitions rows on the extracted MDAC.
+     - yes
    * - 12
      - The loop gain of the amplify configuration alone hides the hold and
        reset configurations, where the feedback factor is about 0.9 instead
@@ -209,7 +212,7 @@ numbering above.
      - Cascode levels from diode replicas lifted by the core current
        through high-resistance poly, so that their headroom tracks
        temperature and process, fold sources at L 1.5 in six units
-       (doc/failures.rst, Amplifier).
+       (Design failures, Amplifier).
      - The ota_gain_mid and ota_gain_swing rows at every corner, 0 and
        70 C, on the extracted OTA. The model's INL and SNDR rows at ss
        across 0 and 70 C come with the model.
@@ -223,7 +226,7 @@ numbering above.
        shorter sample benches. The real start wait runs in the supply-ramp
        run and the controller's RTL test.
      - ci_time in signoff/pending, with each run's figure; each attempt in
-       doc/failures.rst (Simulation time).
+       Design failures (Simulation time).
      - listed
    * - 15
      - A fault that patched cells/ota.spice alone would leave the extracted

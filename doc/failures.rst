@@ -62,7 +62,7 @@ OTA gain at full swing, slow corner and hot
 
    On the drawn OTA the ota_gain rows read 67.7 dB at swing (ss, 70 C)
    and at least 73.8 dB at mid swing. At the crossing of ff, 1.7 V and
-   70 C the gain at swing is 64.9 dB (doc/corners.rst), listed in
+   70 C the gain at swing is 64.9 dB (Crossed corners), listed in
    signoff/pending: the fast corner's larger current raises both
    saturation voltages by 15 to 20 mV at the lowest supply.
 

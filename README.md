@@ -64,17 +64,21 @@ whole `.ci/run` took 3,432 s, the converter run at ss 3,223 s of it and
 the transitions run at ss 3,381 s, from their run folders' file times.
 
 On the drawing of commit d40b669 the whole converter at tt (runs of
-2026-12-21 with KLU, doc/failures.rst, Simulation time) calibrated to beta
+2026-12-21 with KLU, Design failures, Simulation time) calibrated to beta
 0.50315 with a worst code error of 0.81 LSB and a transition DNL of +-0.41
 LSB, because the control of b1's switch to vcm coupled to the p side's
 summing node only when d = 0. The drawing of this commit moves that switch
-away (doc/failures.rst, "Back-end step smaller at d = -1 on the extracted
-MDAC"). On the earlier drawing the converter from a 10 us supply ramp
-(`make supply_ramp`) calibrated with cal_fail low and a worst code error of
-0.81 LSB, and the transitions run with mismatch, seed 1 (`make mismatch`),
-with cal_fail low and a worst DNL of -0.41 LSB. Neither has run on this
-drawing yet, and both stay in signoff/pending. The crossed corners are in
-doc/corners.rst.
+away (Design failures, "Back-end step smaller at d = -1 on the extracted
+MDAC").
+
+The long runs at tt are kept out of CI (benches/outside.toml), on the
+extracted MDAC of commit 91e8318, started on 2026-12-21.
+
+| Run | Result |
+|---|---|
+| `make supply_ramp`: the converter from a 10 us supply ramp, rst_n released at its end, with the 256-clock start wait | calibration completed, cal_fail low, beta 0.50314, worst code error +0.179 LSB over the eight levels (limit 1 LSB), power 0.178 mW |
+
+The crossed corners are tabulated in Crossed corners.
 
 During the converter and transitions runs ngspice prints "XSPICE time is
 behind vtime" from the controller's d_cosim instance, 279 to 658 times a
@@ -113,7 +117,7 @@ multiplier (`make merged`), and every other leaf from its schematic.
 | `make transitions CORNER=ss` | the forced-pair DNL bench at one corner |
 | `make layout`, `make merged` | the drawn MDAC, and its extracted netlists with merged fingers |
 | `make core` | the layout, `signoff run signoff/mdac.toml`, then the settling and loop-gain benches of signoff/davric.toml on the extracted MDAC |
-| `make crossings` | each block's shortest bench at the crossed corners of benches/crossings.toml, one line a bench and crossing (doc/corners.rst) |
+| `make crossings` | each block's shortest bench at the crossed corners of benches/crossings.toml, one line a bench and crossing (Crossed corners) |
 | `make supply_ramp`, `make mismatch` | the long runs kept out of CI (benches/outside.toml): the converter from a supply ramp, and the transitions bench with mismatch on |
 | `make gmid` | the gm/ID tables and their plot (doc/gmid.png, a generated file) |
 
