@@ -77,6 +77,8 @@ extracted MDAC of commit 91e8318, started on 2026-12-21.
 | Run | Result |
 |---|---|
 | `make supply_ramp`: the converter from a 10 us supply ramp, rst_n released at its end, with the 256-clock start wait | calibration completed, cal_fail low, beta 0.50314, worst code error +0.179 LSB over the eight levels (limit 1 LSB), power 0.178 mW |
+| `make mismatch`, seed 1: the transitions bench with transistor mismatch on | cal_fail low, worst transition DNL -0.109 LSB (limit 0.5 LSB), +0.81 LSB before calibration |
+| `make mismatch`, seed 2 | not calibrated: the lower search never saw d(1) = -1 at the ramp's start, because this seed's lower comparator trips 47 to 85 mV past its threshold in clock 1 (Design failures, "Lower search stuck at a mismatch seed") |
 
 The crossed corners are tabulated in Crossed corners.
 
