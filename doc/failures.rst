@@ -286,13 +286,14 @@ Lower search stuck at a mismatch seed
    The transitions bench with mismatch on at tt (``make mismatch``, the
    drawing of commit 91e8318, started on 2026-12-21) ended seed 1 with
    cal_fail low and a worst transition DNL of -0.109 LSB. Seed 2 had not
-   left calibration at 216 us, where seed 1 had ended at 185 us. Seed 2's
+   left calibration at 216 us, where seed 1 had ended at 185 us, and was
+   stopped there to leave the machine to ``.ci/run``. Seed 2's
    deck was run again to 13 us with the MDAC output, the thresholds and
    the comparators saved. The bench starts the ramp at 0.64 V, and in clock
    1 of the first search conversion the output held -0.247 V, 47 mV past
    the lower threshold of -0.200 V, yet the lower comparator gave 0. The
-   search never saw d(1) = -1 before the flip, so it runs on until its
-   255-conversion limit sets cal_fail. In the later clocks of the same
+   search never saw d(1) = -1 before the flip, so by the controller's RTL
+   it would run on until its 255-conversion limit sets cal_fail. In the later clocks of the same
    conversions that comparator tripped between -0.205 and -0.213 V. A
    second run of the deck to 22 us with the ramp started at 0.60 V, the
    product's level, saw -1 at -0.284 V and the flip at -0.238 V. In clock 1
@@ -300,10 +301,10 @@ Lower search stuck at a mismatch seed
    V, 47 to 85 mV out, where the comparator_offset bench, which drives the
    comparators from ideal sources at 0.9 V, gives a sigma of 5.3 mV. The
    output common mode in clock 1 hold was 0.874 V against the thresholds'
-   0.900 V, and it fell by a further 15 mV while the latch decided, the
-   mechanism of "Comparator thresholds moved in clock 1" and "First
-   decision's thresholds wide at ss" above, which the pairs' mismatch now
-   turns into a differential error. The product's 0.60 V start leaves this
+   0.900 V, and it fell by a further 15 mV while the latch decided. That
+   is the mechanism of "Comparator thresholds moved in clock 1" and "First
+   decision's thresholds wide at ss" above, and the pairs' mismatch may
+   turn it into a differential error, which no run has checked yet. The product's 0.60 V start leaves this
    seed at most 37 mV. Not fixed yet: the clock 1 decision under mismatch
    needs a bench of its own, and mismatch_transitions stays in
    signoff/pending.
@@ -437,3 +438,8 @@ slower still lands it, and ci_time stays in signoff/pending until
     limit stopped it. Under that load the long runs at ss used 109 min of
     CPU, where the converter run at ss of item 14 took 54 min in all, so
     the machine must be left to ``.ci/run`` alone.
+16. ``.ci/run`` on a clean clone of commit e3af1fd, alone on the machine
+    the same evening, had its long runs at ss at 63 to 66 us after 42 min,
+    about 38 s of CPU per simulated us against about 18 s in the run of
+    item 14. It had not ended when this was written, and at that rate its
+    runs at ss would reach their 120-minute limit.
