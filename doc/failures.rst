@@ -287,27 +287,51 @@ Lower search stuck at a mismatch seed
    drawing of commit 91e8318, started on 2026-12-21) ended seed 1 with
    cal_fail low and a worst transition DNL of -0.109 LSB. Seed 2 had not
    left calibration at 216 us, where seed 1 had ended at 185 us, and was
-   stopped there to leave the machine to ``.ci/run``. Seed 2's
-   deck was run again to 13 us with the MDAC output, the thresholds and
-   the comparators saved. The bench starts the ramp at 0.64 V, and in clock
-   1 of the first search conversion the output held -0.247 V, 47 mV past
-   the lower threshold of -0.200 V, yet the lower comparator gave 0. The
-   search never saw d(1) = -1 before the flip, so by the controller's RTL
-   it would run on until its 255-conversion limit sets cal_fail. In the later clocks of the same
-   conversions that comparator tripped between -0.205 and -0.213 V. A
-   second run of the deck to 22 us with the ramp started at 0.60 V, the
-   product's level, saw -1 at -0.284 V and the flip at -0.238 V. In clock 1
-   this seed's lower comparator therefore trips between -0.284 and -0.247
-   V, 47 to 85 mV out, where the comparator_offset bench, which drives the
-   comparators from ideal sources at 0.9 V, gives a sigma of 5.3 mV. The
-   output common mode in clock 1 hold was 0.874 V against the thresholds'
-   0.900 V, and it fell by a further 15 mV while the latch decided. That
-   is the mechanism of "Comparator thresholds moved in clock 1" and "First
-   decision's thresholds wide at ss" above, and the pairs' mismatch may
-   turn it into a differential error, which no run has checked yet. The product's 0.60 V start leaves this
-   seed at most 37 mV. Not fixed yet: the clock 1 decision under mismatch
-   needs a bench of its own, and mismatch_transitions stays in
-   signoff/pending.
+   stopped there to leave the machine to ``.ci/run``. Seed 2's deck was run
+   again to 13 us with the MDAC output, the thresholds and the comparators
+   saved. The bench started the ramp at 0.64 V, and in clock 1 of the first
+   search conversion the output held -0.247 V, 47 mV past the lower
+   threshold of -0.200 V, yet the lower comparator gave 0. The search never
+   saw d(1) = -1 before the flip, so by the controller's RTL it would run
+   on until its 255-conversion limit sets cal_fail. In the later clocks of
+   the same conversions that comparator tripped between -0.205 and -0.213
+   V. A second run to 22 us with the ramp started at 0.60 V, the product's
+   level, saw -1 at -0.284 V and the flip at -0.238 V, so in clock 1 this
+   seed's lower comparator trips between -0.284 and -0.247 V.
+
+   The cause is the common mode that the comparators see in clock 1. The
+   signal and threshold pairs share one tail, so a common-mode difference
+   between them shifts the tail current from one pair to the other and
+   scales the trip point. The comparator_offset deck at tt with no
+   mismatch, its input common mode moved from 0.9 V and the thresholds
+   left on the ladder (2026-12-22), trips at +-0.246 V for 0.860 V,
+   +-0.239 V for 0.874 V, +-0.163 V for 0.926 V and +-0.154 V for 0.940 V,
+   about 1.5 mV of trip point for each mV of common mode. In calibration
+   the negative input sits at vcm while the ramp drives the positive one,
+   so at the lower transition the sampled common mode is about 0.77 V, and
+   in clock 1 hold the output common mode was 0.874 V in seed 2's run, with
+   a further 15 mV dip while the latch decided. At that common mode the
+   lower threshold of clock 1 lies at -0.239 to -0.246 V even without
+   mismatch in the comparator, and the 0.64 V start (-0.247 V held) left
+   only 1 to 8 mV. At the upper transition the
+   effect is small: a run of the transitions deck at tt with the ramp held
+   at 1.04 V (10 us, 2026-12-22) had the output common mode at 0.903 V in
+   clock 1, and the first search conversions held +0.128 V and +0.147 V
+   with d(1) = 0.
+
+   The benches now start the lower search at 0.60 V, as the product does,
+   where seed 2's run held -0.284 V in clock 1, 38 to 45 mV past the
+   threshold that clock 1 has without mismatch. ``make mismatch`` with that
+   start (2026-12-22) calibrated both seeds, ending at 137.9 us: seed 1
+   with beta 0.50309 and a worst transition DNL of -0.141 LSB, seed 2 with
+   0.50301 and -0.078 LSB. The circuit is unchanged: the comparator's
+   common-mode sensitivity and the 26 mV low output common mode of clock 1
+   at the lower transition remain, and how much of that margin mismatch
+   takes is known from two seeds only. Separate tails for the two pairs
+   were tried in the same comparator deck: the trip point at 0.874 V moved
+   23 mV out instead of 39 mV, and at 0.9 V it sat 2.5 mV inside the
+   threshold. That only narrows the shift, and the comparator keeps its
+   shared tail.
 
 Mode latches and the solver's timestep control
    The converter and transitions decks were tried with ``option xtrtol=7``,
@@ -443,3 +467,28 @@ slower still lands it, and ci_time stays in signoff/pending until
     about 38 s of CPU per simulated us against about 18 s in the run of
     item 14. It had not ended when this was written, and at that rate its
     runs at ss would reach their 120-minute limit.
+17. Profile of the converter deck's first 4 us at tt on the extracted
+    MDAC, alone on the machine (``rusage all``, 2026-12-22): 120 s, of
+    which 86 s went to evaluating the devices and 19 s to factoring the
+    matrix. ngspice took 6,650 timepoints, 1,776 of them rejected, and
+    31,219 Newton iterations. Of the 493 MOSFETs, clkgen's standard cells
+    hold 286. The accepted points crowd into the 15 ns after each clock
+    edge, about 107 an edge, with one point each 5 ns at rest. ``option
+    bypass=1``, which skips devices whose terminal voltages have not
+    moved, ran the same 4 us in 99 s (65 s evaluating). Whole converter
+    and transitions runs at tt with the 0.60 V lower start, with and
+    without bypass (2026-12-22, six runs sharing the machine), went at
+    about 26 against 37 s of CPU per simulated us, but bypass moved beta
+    from 0.50314 to 0.50295 in the converter run and 0.50309 in the
+    transitions run, the code errors by up to 0.16 LSB (worst +0.259
+    against +0.174 LSB) and the worst transition DNL from -0.094 to -0.234
+    LSB. Not kept.
+19. The CI run of commit 2898cd5 took 6,902 s, where that of commit
+    91e8318, with the same circuit and benches, took 4,230 s.
+18. A second multiplier in the solver, so that f' is updated beside f,
+    with two quotient bits a clock in the division. By the count of its
+    states the solve takes 86 clocks instead of 155, 13.8 us less a run.
+    It passed the lint, but Yosys counted 6,597 cells against 4,307. The
+    controller keeps its one shared multiplier, because calibration time
+    is not a figure of the product and the area is. The variant was not
+    run through the RTL tests.

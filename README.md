@@ -72,13 +72,21 @@ away (Design failures, "Back-end step smaller at d = -1 on the extracted
 MDAC").
 
 The long runs at tt are kept out of CI (benches/outside.toml), on the
-extracted MDAC of commit 91e8318, started on 2026-12-21.
+extracted MDAC. The supply-ramp run is on the drawing of commit 91e8318
+(2026-12-21), with the lower ramp start then at 0.64 V. The mismatch runs
+(2026-12-22, the same drawing and the benches of this commit) start the
+lower search at 0.60 V, as the benches now do, and calibration ended at
+137.9 us in both.
 
 | Run | Result |
 |---|---|
 | `make supply_ramp`: the converter from a 10 us supply ramp, rst_n released at its end, with the 256-clock start wait | calibration completed, cal_fail low, beta 0.50314, worst code error +0.179 LSB over the eight levels (limit 1 LSB), power 0.178 mW |
-| `make mismatch`, seed 1: the transitions bench with transistor mismatch on | cal_fail low, worst transition DNL -0.109 LSB (limit 0.5 LSB), +0.81 LSB before calibration |
-| `make mismatch`, seed 2 | not calibrated: the lower search never saw d(1) = -1 at the ramp's start, because this seed's lower comparator trips 47 to 85 mV past its threshold in clock 1 (Design failures, "Lower search stuck at a mismatch seed") |
+| `make mismatch`, seed 1: the transitions bench with transistor mismatch on | cal_fail low, beta 0.50309, worst transition DNL -0.141 LSB (limit 0.5 LSB), +0.81 LSB before calibration |
+| `make mismatch`, seed 2 | cal_fail low, beta 0.50301, worst transition DNL -0.078 LSB, +0.88 LSB before calibration |
+
+With the earlier 0.64 V start seed 2 never left the lower search, because
+clock 1 places the lower threshold about 40 mV further out than the later
+clocks (Design failures, "Lower search stuck at a mismatch seed").
 
 The crossed corners are tabulated in Crossed corners.
 
