@@ -280,12 +280,12 @@ numbering above.
      - yes
 
 The runs behind the "yes" entries: ``.ci/run`` on a clean clone of commit
-7f62285 (2026-12-21), whose ``signoff run`` gave SIGNOFF PASS on
+4c8927b (2026-12-22), whose ``signoff run`` gave SIGNOFF PASS on
 signoff/mdac.toml (settling 0.179 LSB at ss and 0 C on the raw extraction,
 the layout fault caught by LVS) and met every transistor row of
 signoff/davric.toml at every corner on the extracted MDAC: the ota_gain
 rows (67.73 dB at swing, ss and 70 C), the sampled comparator and mdac_gain
-rows, and the converter and transitions rows (worst code error -0.201 LSB,
+rows, and the converter and transitions rows (worst code error -0.193 LSB,
 worst transition DNL -0.156 LSB, both at ss); the OTA fault on a patched
 copy in the same run; the mdac_gain bench at tt, ss and ff (README,
 Results).

@@ -483,8 +483,6 @@ slower still lands it, and ci_time stays in signoff/pending until
     transitions run, the code errors by up to 0.16 LSB (worst +0.259
     against +0.174 LSB) and the worst transition DNL from -0.094 to -0.234
     LSB. Not kept.
-19. The CI run of commit 2898cd5 took 6,902 s, where that of commit
-    91e8318, with the same circuit and benches, took 4,230 s.
 18. A second multiplier in the solver, so that f' is updated beside f,
     with two quotient bits a clock in the division. By the count of its
     states the solve takes 86 clocks instead of 155, 13.8 us less a run.
@@ -492,3 +490,20 @@ slower still lands it, and ci_time stays in signoff/pending until
     controller keeps its one shared multiplier, because calibration time
     is not a figure of the product and the area is. The variant was not
     run through the RTL tests.
+19. The landing check's CI run of commit 2898cd5 took 6,902 s, where that
+    of commit 91e8318, with the same circuit and benches, took 4,230 s.
+20. Eight copies of the converter deck's first 1.5 us at tt on the
+    extracted MDAC, started together on this machine's eight cores
+    (2026-12-22), took 54 to 59 s of CPU each, against 50 s for one copy
+    alone. Sharing the machine therefore costs the long runs about 12 %,
+    and the spread between days (item 14 against items 9 and 16) comes
+    from the machine itself.
+21. ``.ci/run`` on a clean clone of commit 4c8927b, alone on this machine
+    (2026-12-22, CI=true, an empty HOME), took 6,579 s and passed. From
+    their run folders' file times the converter runs took 5,201 s (ff),
+    5,481 s (tt) and 6,089 s (ss), and the transitions runs 5,623, 5,997
+    and 6,512 s. The runs simulated 161 us (converter, ff) to about 213 us
+    (transitions, ss), at about 31 s of CPU per simulated us, and
+    calibration ended at 141.9 us (tt), 165.9 us (ss) and 129.9 us (ff) in
+    the converter runs. The transitions run at ss ended 688 s inside its
+    120-minute limit. ci_time stays listed.

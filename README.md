@@ -28,15 +28,18 @@ Each figure names its source and run. "Extracted" means ota, cmfb and
 mdac_caps from Magic's extraction of the drawing, merged by layout/merge.py
 as signoff/davric.toml uses them, with every other leaf from its schematic;
 "schematic" means every leaf from its schematic with estimated wire loads.
-The sign-off run of commit 7f62285 is `.ci/run` on a fresh clone on this
-machine on 2026-12-21, CI=true and an empty HOME, which runs `signoff run`
+The sign-off run of commit 4c8927b is `.ci/run` on a fresh clone on this
+machine on 2026-12-22, CI=true and an empty HOME, which runs `signoff run`
 on both configurations; its figures are the worst over the samples and the
-temperatures of each row.
+temperatures of each row. signoff's own table of that run labels each row
+"met on the schematic", its name for the converter's top-level netlist; the
+cells that the run simulated hold ota, cmfb and mdac_caps from the merged
+extraction.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
-| code_error_typ, code error at DC after calibration | within 1 LSB at tt | +0.177 LSB |  |  | extracted, sign-off run of commit 7f62285 | yes |
-| code_error, same, every corner | within 1.5 LSB | +0.177 LSB | -0.201 LSB | +0.176 LSB | same | yes |
+| code_error_typ, code error at DC after calibration | within 1 LSB at tt | +0.174 LSB |  |  | extracted, sign-off run of commit 4c8927b | yes |
+| code_error, same, every corner | within 1.5 LSB | +0.174 LSB | -0.193 LSB | +0.176 LSB | same | yes |
 | power while converting | at most 1 mW at tt | 0.178 mW | (0.142 mW) | (0.240 mW) | same | yes |
 | transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.094 LSB | -0.156 LSB | +0.094 LSB | same | yes |
 | settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C |  | 0.177 LSB |  | same; the raw extraction gave 0.179 LSB in the same run (signoff/mdac.toml, SIGNOFF PASS) | yes |
@@ -58,10 +61,11 @@ Code errors are the worst of eight levels from -0.72 V to +0.73 V, with
 gain and offset removed by a least-squares line, on `dout` with
 `dout_fine`. Each figure of a row with two temperatures is the worse one.
 Power at ss and ff is in brackets because the specification states it at
-tt only. Calibration gave beta 0.50314 (tt), 0.50333 (ss) and 0.50313 (ff)
-in the converter runs, and the transitions runs the same within 2e-5. The
-whole `.ci/run` took 3,432 s, the converter run at ss 3,223 s of it and
-the transitions run at ss 3,381 s, from their run folders' file times.
+tt only. Calibration gave beta 0.50314 (tt), 0.50331 (ss) and 0.50313 (ff)
+in the converter runs, and the transitions runs the same within 4e-6. The
+whole `.ci/run` took 6,579 s, the converter run at ss 6,089 s of it and
+the transitions run at ss 6,512 s, from their run folders' file times,
+against the 120 minutes that signoff/davric.toml gives each.
 
 On the drawing of commit d40b669 the whole converter at tt (runs of
 2026-12-21 with KLU, Design failures, Simulation time) calibrated to beta
@@ -91,9 +95,9 @@ clocks (Design failures, "Lower search stuck at a mismatch seed").
 The crossed corners are tabulated in Crossed corners.
 
 During the converter and transitions runs ngspice prints "XSPICE time is
-behind vtime" from the controller's d_cosim instance, 279 to 658 times a
-run. In the sign-off run of commit 7f62285 the Verilator side was ahead of
-the analog one by at most 8.3 ps (counted from the run logs), against the
+behind vtime" from the controller's d_cosim instance, 280 to 665 times a
+run. In the sign-off run of commit 4c8927b the Verilator side was ahead of
+the analog one by at most 8.2 ps (counted from the run logs), against the
 100 ns half period of the 5 MHz clock and the smallest clkgen timing margin
 of 0.60 ns (b3 meeting the output after the input lets go, at ff, in the
 clkgen bench of 2026-12-20).
