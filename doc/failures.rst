@@ -302,8 +302,8 @@ Lower search stuck at a mismatch seed
    The cause is the common mode that the comparators see in clock 1. The
    signal and threshold pairs share one tail, so a common-mode difference
    between them shifts the tail current from one pair to the other and
-   scales the trip point. The comparator_offset deck at tt with no
-   mismatch, its input common mode moved from 0.9 V and the thresholds
+   scales the trip point. The comparator_offset deck (schematic) at tt
+   with no mismatch, its input common mode moved from 0.9 V and the thresholds
    left on the ladder (2026-12-22), trips at +-0.246 V for 0.860 V,
    +-0.239 V for 0.874 V, +-0.163 V for 0.926 V and +-0.154 V for 0.940 V,
    about 1.5 mV of trip point for each mV of common mode. In calibration
@@ -313,9 +313,9 @@ Lower search stuck at a mismatch seed
    a further 15 mV dip while the latch decided. At that common mode the
    lower threshold of clock 1 lies at -0.239 to -0.246 V even without
    mismatch in the comparator, and the 0.64 V start (-0.247 V held) left
-   only 1 to 8 mV. At the upper transition the
-   effect is small: a run of the transitions deck at tt with the ramp held
-   at 1.04 V (10 us, 2026-12-22) had the output common mode at 0.903 V in
+   only 1 to 8 mV. At the upper transition the effect is small: a run of
+   the transitions deck at tt on the extracted MDAC with the ramp held at
+   1.04 V (10 us, 2026-12-22) had the output common mode at 0.903 V in
    clock 1, and the first search conversions held +0.128 V and +0.147 V
    with d(1) = 0.
 
@@ -487,8 +487,9 @@ slower still lands it, and ci_time stays in signoff/pending until
     with two quotient bits a clock in the division. By the count of its
     states the solve takes 86 clocks instead of 155, 13.8 us less a run.
     It passed the lint, but Yosys counted 6,597 cells against 4,307. The
-    controller keeps its one shared multiplier, because calibration time
-    is not a figure of the product and the area is. The variant was not
+    controller keeps its one shared multiplier, because the specification
+    counts calibration in conversions, to which the solve adds none, and
+    the area is the product's. The variant was not
     run through the RTL tests.
 19. The landing check's CI run of commit 2898cd5 took 6,902 s, where that
     of commit 91e8318, with the same circuit and benches, took 4,230 s.
@@ -496,8 +497,8 @@ slower still lands it, and ci_time stays in signoff/pending until
     extracted MDAC, started together on this machine's eight cores
     (2026-12-22), took 54 to 59 s of CPU each, against 50 s for one copy
     alone. Sharing the machine therefore costs the long runs about 12 %,
-    and the spread between days (item 14 against items 9 and 16) comes
-    from the machine itself.
+    far less than the spread between days (item 14 against items 9 and
+    16).
 21. ``.ci/run`` on a clean clone of commit 4c8927b, alone on this machine
     (2026-12-22, CI=true, an empty HOME), took 6,579 s and passed. From
     their run folders' file times the converter runs took 5,201 s (ff),

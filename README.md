@@ -78,7 +78,7 @@ MDAC").
 The long runs at tt are kept out of CI (benches/outside.toml), on the
 extracted MDAC. The supply-ramp run is on the drawing of commit 91e8318
 (2026-12-21), with the lower ramp start then at 0.64 V. The mismatch runs
-(2026-12-22, the same drawing and the benches of this commit) start the
+(2026-12-22, the same drawing and the benches of commit 4c8927b) start the
 lower search at 0.60 V, as the benches now do, and calibration ended at
 137.9 us in both.
 
