@@ -32,6 +32,7 @@ def main():
     vcd = measure.read_vcd(run / "codes.vcd")
     data = measure.read_wrdata(run / "supplies.txt")
     time = data["time"]
+    calibrated = measure.calibration_end(vcd)
 
     found = conversions(vcd)
     if len(found) < LEVELS:
@@ -43,21 +44,20 @@ def main():
     codes = [code for _, code in found]
     errors = measure.code_error_fit(inputs, codes)
 
-    fail_time = found[-1][0]
-    print(f"cal_fail = {measure.bit_at(vcd['r_fail'], fail_time)}")
+    fail = measure.bit_at(vcd["r_fail"], found[-1][0])
+    if fail:
+        raise measure.RecordError("cal_fail is high at the last conversion")
+    print(f"cal_fail = {fail}")
     for x, code, error in zip(inputs, codes, errors):
         print(f"level {x:+.4f} V: code {code:9.4f}")
         print(f"code_error_lsb = {error:.4f}")
     print(f"code_error_worst_lsb = {measure.worst(errors):.4f}")
 
-    start = measure.edges(vcd["r_busy"], rising=False)
-    if start.size == 0:
-        raise measure.RecordError("calibration never ended")
     sources = [(data["v(vdd)"], data["i(vdd)"]),
                (data["v(refp_src)"], data["i(vrefp)"]),
                (data["v(refn_src)"], data["i(vrefn)"]),
                (data["v(vcm_src)"], data["i(vvcm)"])]
-    power = measure.power_average(time, sources, start[0], time[-1])
+    power = measure.power_average(time, sources, calibrated, time[-1])
     print(f"power_mw = {power * 1e3:.4f}")
 
 
