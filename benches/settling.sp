@@ -23,7 +23,7 @@ xmdac vdd 0 xp xn outp outn sp sn refp refn vcm nbias ncas pcas pbias phih phia 
 + s_samp s_samp_b s_b3out s_b3out_b s_b1out s_b1out_b s_dp s_dp_b s_dn s_dn_b mdac
 xcmphi vdd 0 outp outn th_hi th_lo strobe cmp_hi cmp_hi_b comparator
 xcmplo vdd 0 outp outn th_lo th_hi strobe cmp_lo cmp_lo_b comparator
-xclkgen vdd 0 clk m_idle m_sample m_first m_amp m_resamp dac_p dac_z dac_n 0 0 0
+xclkgen vdd 0 clk m_idle m_sample m_first m_amp m_resamp 0 dac_p dac_z dac_n 0 0 0
 + phih phia phih_b phia_b strobe
 + s_reset s_reset_b s_t1vcm s_t1vcm_b s_t1x s_t1x_b s_b3vcm s_b3vcm_b s_b1vcm s_b1vcm_b
 + s_samp s_samp_b s_b3out s_b3out_b s_b1out s_b1out_b s_dp s_dp_b s_dn s_dn_b

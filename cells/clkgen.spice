@@ -1,10 +1,12 @@
-.subckt clkgen vdd vss clk m_idle m_sample m_first m_amp m_resamp dac_p dac_z dac_n cal_d ramp_reset_d ramp_hold_d
+.subckt clkgen vdd vss clk m_idle m_sample m_first m_amp m_resamp m_stop dac_p dac_z dac_n cal_d ramp_reset_d ramp_hold_d
 + phih phia phih_b phia_b strobe s_reset s_reset_b s_t1vcm s_t1vcm_b s_t1x s_t1x_b s_b3vcm s_b3vcm_b
 + s_b1vcm s_b1vcm_b s_samp s_samp_b s_b3out s_b3out_b s_b1out s_b1out_b s_dp s_dp_b s_dn s_dn_b
 + cal ramp_reset ramp_hold
 
-* clock input, the smallest inverters: each drives one NOR input
-xclkn clk vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_1
+* clock input, the smallest cells: each drives one NOR input
+* m_stop holds clk_n low, so the phases stop in H with every reset on while nothing is converted.
+* it changes only while clk is high, and clk takes the pin next to the output, for the faster edge
+xclkn m_stop clk vss vss vdd vdd clk_n sky130_fd_sc_hd__nor2_1
 xclkp clk_n vss vss vdd vdd clk_p sky130_fd_sc_hd__inv_1
 
 * non-overlap loop, closed through the buffered phases, so a phase rises only after the
@@ -21,12 +23,16 @@ xch hold_rc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xra amp_raw amp_rc vss sky130_fd_pr__res_high_po w=0.35 l=21
 xca amp_rc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* phases: inv_1 squares the RC edge, inv_2 drives the cmfb switches, the gates below and the
-* strobe NOR, about 40 fF in all; the complements drive only the cmfb pmos switches
+* phases: inv_1 squares the RC edge, a two-finger inverter drives the cmfb switches, the gates
+* below and the strobe NOR, about 40 fF in all; the complements drive only the cmfb pmos switches
+* the two-finger inverters are inv_2 written out with each device's fingers as one instance (m=2),
+* which halves their share of the device evaluations in every converter run
 xphihb hold_rc vss vss vdd vdd phih_b sky130_fd_sc_hd__inv_1
-xphih phih_b vss vss vdd vdd phih sky130_fd_sc_hd__inv_2
+xphihn phih phih_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xphihp phih phih_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xphiab amp_rc vss vss vdd vdd phia_b sky130_fd_sc_hd__inv_1
-xphia phia_b vss vss vdd vdd phia sky130_fd_sc_hd__inv_2
+xphian phia phia_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xphiap phia phia_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * early phases rise with the phase and fall with its raw NOR, one RC delay before the phase
 xearlyh hold_raw phih vss vss vdd vdd phih_early sky130_fd_sc_hd__and2_1
@@ -43,15 +49,49 @@ xphiadac phia_b dac_late_b vss vss vdd vdd phia_dac sky130_fd_sc_hd__nor2_1
 * the mode outputs change just after clk rises, while phia is still high, so they are held
 * until phia falls and reach the gates inside the non-overlap; m_resamp meets only the hold
 * phases, which are low at that moment, and needs no latch
-xlatidle m_idle phia vss vss vdd vdd idle sky130_fd_sc_hd__dlxtn_1
-xlatsample m_sample phia vss vss vdd vdd sample sky130_fd_sc_hd__dlxtn_1
-xlatfirst m_first phia vss vss vdd vdd first sky130_fd_sc_hd__dlxtn_1
-xlatamp m_amp phia vss vss vdd vdd amp sky130_fd_sc_hd__dlxtn_1
-xsamplen sample vss vss vdd vdd sample_n sky130_fd_sc_hd__inv_1
+* transmission-gate latches, open while phia is low: 8 devices each against the 18 of dlxtn_1.
+* input and feedback gates and the storage inverter at the cell's inner sizes, the output
+* inverter at inv_1's
+xidle_in idle_s phia_b m_idle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidle_ip idle_s phia m_idle vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidle_sn idle_b idle_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidle_sp idle_b idle_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xidle_on idle idle_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xidle_op idle idle_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidle_fn idle_s phia idle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidle_fp idle_s phia_b idle vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the sample latch's storage inverter gives sample_n
+xsample_in sample_s phia_b m_sample vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsample_ip sample_s phia m_sample vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsample_sn sample_n sample_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsample_sp sample_n sample_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xsample_on sample sample_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xsample_op sample sample_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_fn sample_s phia sample vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsample_fp sample_s phia_b sample vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfirst_in first_s phia_b m_first vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfirst_ip first_s phia m_first vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfirst_sn first_b first_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfirst_sp first_b first_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xfirst_on first first_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xfirst_op first first_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfirst_fn first_s phia first vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfirst_fp first_s phia_b first vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xamp_in amp_s phia_b m_amp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xamp_ip amp_s phia m_amp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xamp_sn amp_b amp_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xamp_sp amp_b amp_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xamp_on amp amp_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xamp_op amp amp_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xamp_fn amp_s phia amp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xamp_fp amp_s phia_b amp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * strobe: the comparators decide at the fall of phih and rest while idle
-* nor2_2 for the clock inputs of both comparators, about 20 fF
-xstrobe phih idle vss vss vdd vdd strobe sky130_fd_sc_hd__nor2_2
+* nor2_2 written out with its fingers merged, for the clock inputs of both comparators, about 20 fF
+xstrobe_pa strobe_m phih vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobe_pb strobe idle strobe_m vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobe_na strobe phih vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xstrobe_nb strobe idle vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * switch logic, active low
 * outside clock 0 the idle reset is held on and does not follow the phases
@@ -75,32 +115,51 @@ xb3outdly idle vss vss vdd vdd b3out_n sky130_fd_sc_hd__clkdlybuf4s50_1
 * switch drivers
 * each control comes from its active-low node through one inverter and its complement through
 * a second, 0.1 to 0.2 ns later. b1out is active high, so its complement comes first.
-* the mdac switch gates load about 1.5 fF per um of width: inv_2 drives the nets up to 80 fF
-* (the 20/40 um switches and the four reset pairs), inv_1 the small ones (b3vcm 4/8 um,
-* the nmos side of the DAC)
-xdreset reset_n vss vss vdd vdd s_reset sky130_fd_sc_hd__inv_2
-xdresetb s_reset vss vss vdd vdd s_reset_b sky130_fd_sc_hd__inv_2
+* the mdac switch gates load about 1.5 fF per um of width: a two-finger inverter drives the nets
+* up to 80 fF (the 20/40 um switches and the four reset pairs), inv_1 the small ones (b3vcm
+* 4/8 um, the nmos side of the DAC)
+xdresetn s_reset reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdresetp s_reset reset_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdresetbn s_reset_b s_reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdresetbp s_reset_b s_reset vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdt1vcm t1vcm_n vss vss vdd vdd s_t1vcm sky130_fd_sc_hd__inv_1
-xdt1vcmb s_t1vcm vss vss vdd vdd s_t1vcm_b sky130_fd_sc_hd__inv_2
-xdt1x t1x_n vss vss vdd vdd s_t1x sky130_fd_sc_hd__inv_2
-xdt1xb s_t1x vss vss vdd vdd s_t1x_b sky130_fd_sc_hd__inv_2
+xdt1vcmbn s_t1vcm_b s_t1vcm vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdt1vcmbp s_t1vcm_b s_t1vcm vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt1xn s_t1x t1x_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdt1xp s_t1x t1x_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdt1xbn s_t1x_b s_t1x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdt1xbp s_t1x_b s_t1x vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdb3vcm b3vcm_n vss vss vdd vdd s_b3vcm sky130_fd_sc_hd__inv_1
 xdb3vcmb s_b3vcm vss vss vdd vdd s_b3vcm_b sky130_fd_sc_hd__inv_1
-xdb1vcm b1vcm_n vss vss vdd vdd s_b1vcm sky130_fd_sc_hd__inv_2
-xdb1vcmb s_b1vcm vss vss vdd vdd s_b1vcm_b sky130_fd_sc_hd__inv_2
-xdsamp samp_n vss vss vdd vdd s_samp sky130_fd_sc_hd__inv_2
-xdsampb s_samp vss vss vdd vdd s_samp_b sky130_fd_sc_hd__inv_2
-xdb3out b3out_n vss vss vdd vdd s_b3out sky130_fd_sc_hd__inv_2
-xdb3outb s_b3out vss vss vdd vdd s_b3out_b sky130_fd_sc_hd__inv_2
-xdb1outb b1out vss vss vdd vdd s_b1out_b sky130_fd_sc_hd__inv_2
-xdb1out s_b1out_b vss vss vdd vdd s_b1out sky130_fd_sc_hd__inv_2
+xdb1vcmn s_b1vcm b1vcm_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdb1vcmp s_b1vcm b1vcm_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb1vcmbn s_b1vcm_b s_b1vcm vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdb1vcmbp s_b1vcm_b s_b1vcm vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsampn s_samp samp_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdsampp s_samp samp_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsampbn s_samp_b s_samp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdsampbp s_samp_b s_samp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb3outn s_b3out b3out_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdb3outp s_b3out b3out_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb3outbn s_b3out_b s_b3out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdb3outbp s_b3out_b s_b3out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb1outbn s_b1out_b b1out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdb1outbp s_b1out_b b1out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb1outn s_b1out s_b1out_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdb1outp s_b1out s_b1out_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xddp dp_n vss vss vdd vdd s_dp sky130_fd_sc_hd__inv_1
-xddpb s_dp vss vss vdd vdd s_dp_b sky130_fd_sc_hd__inv_2
+xddpbn s_dp_b s_dp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xddpbp s_dp_b s_dp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xddn dn_n vss vss vdd vdd s_dn sky130_fd_sc_hd__inv_1
-xddnb s_dn vss vss vdd vdd s_dn_b sky130_fd_sc_hd__inv_2
+xddnbn s_dn_b s_dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xddnbp s_dn_b s_dn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level controls: buf_2 for cal, which goes to both input switches, buf_1 for the ramp
-xcal cal_d vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
+* buf_2 written out with its output fingers merged
+xcal_in cal_dn cal_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcal_ip cal_dn cal_d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xcal_on cal cal_dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xcal_op cal cal_dn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrreset ramp_reset_d vss vss vdd vdd ramp_reset sky130_fd_sc_hd__buf_1
 xrhold ramp_hold_d vss vss vdd vdd ramp_hold sky130_fd_sc_hd__buf_1
 

@@ -26,7 +26,7 @@ xcmphi vdd vss outp outn th_hi th_lo strobe cmp_hi cmp_hi_b comparator
 xcmplo vdd vss outp outn th_lo th_hi strobe cmp_lo cmp_lo_b comparator
 
 * phases and switch drives
-xclkgen vdd vss clk m_idle m_sample m_first m_amp m_resamp dac_p dac_z dac_n cal_d ramp_reset_d ramp_hold_d
+xclkgen vdd vss clk m_idle m_sample m_first m_amp m_resamp m_stop dac_p dac_z dac_n cal_d ramp_reset_d ramp_hold_d
 + phih phia phih_b phia_b strobe
 + s_reset s_reset_b s_t1vcm s_t1vcm_b s_t1x s_t1x_b s_b3vcm s_b3vcm_b s_b1vcm s_b1vcm_b
 + s_samp s_samp_b s_b3out s_b3out_b s_b1out s_b1out_b s_dp s_dp_b s_dn s_dn_b
@@ -38,13 +38,13 @@ actrl_in [clk rst_n cmp_hi cmp_lo cal_pairs1 cal_pairs0
 + test_force_value1 test_force_value0]
 + [c_clk c_rst_n c_hi c_lo c_pairs1 c_pairs0 c_fc3 c_fc2 c_fc1 c_fc0 c_fv1 c_fv0] davric_logic_in
 actrl [c_clk c_rst_n c_hi c_lo c_pairs1 c_pairs0 c_fc3 c_fc2 c_fc1 c_fc0 c_fv1 c_fv0]
-+ [c_idle c_sample c_first c_amp c_resamp c_dac_p c_dac_z c_dac_n c_cal c_ramp_reset c_ramp_hold
++ [c_idle c_sample c_first c_amp c_resamp c_stop c_dac_p c_dac_z c_dac_n c_cal c_ramp_reset c_ramp_hold
 + c_do9 c_do8 c_do7 c_do6 c_do5 c_do4 c_do3 c_do2 c_do1 c_do0
 + c_df5 c_df4 c_df3 c_df2 c_df1 c_df0 c_valid c_busy c_fail] davric_ctrl
-actrl_out [c_idle c_sample c_first c_amp c_resamp c_dac_p c_dac_z c_dac_n c_cal c_ramp_reset c_ramp_hold
+actrl_out [c_idle c_sample c_first c_amp c_resamp c_stop c_dac_p c_dac_z c_dac_n c_cal c_ramp_reset c_ramp_hold
 + c_do9 c_do8 c_do7 c_do6 c_do5 c_do4 c_do3 c_do2 c_do1 c_do0
 + c_df5 c_df4 c_df3 c_df2 c_df1 c_df0 c_valid c_busy c_fail]
-+ [m_idle m_sample m_first m_amp m_resamp dac_p dac_z dac_n cal_d ramp_reset_d ramp_hold_d
++ [m_idle m_sample m_first m_amp m_resamp m_stop dac_p dac_z dac_n cal_d ramp_reset_d ramp_hold_d
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dout_fine5 dout_fine4 dout_fine3 dout_fine2 dout_fine1 dout_fine0
 + dout_valid cal_busy cal_fail] davric_logic_out

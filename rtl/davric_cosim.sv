@@ -2,7 +2,7 @@
 // the Verilator shim sets bits through an int, so each vector stays within 32 bits
 module davric_cosim (
     input  logic [11:0] in_vec,
-    output logic [29:0] out_vec
+    output logic [30:0] out_vec
 );
 
   logic       clk, rst_n, cmp_hi, cmp_lo;
@@ -19,11 +19,12 @@ module davric_cosim (
       .test_force_value(test_force_value),
       .cmp_hi(cmp_hi),
       .cmp_lo(cmp_lo),
-      .m_idle(out_vec[29]),
-      .m_sample(out_vec[28]),
-      .m_first(out_vec[27]),
-      .m_amp(out_vec[26]),
-      .m_resamp(out_vec[25]),
+      .m_idle(out_vec[30]),
+      .m_sample(out_vec[29]),
+      .m_first(out_vec[28]),
+      .m_amp(out_vec[27]),
+      .m_resamp(out_vec[26]),
+      .m_stop(out_vec[25]),
       .dac_p(out_vec[24]),
       .dac_z(out_vec[23]),
       .dac_n(out_vec[22]),

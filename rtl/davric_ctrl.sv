@@ -11,6 +11,7 @@ module davric_ctrl (
     output logic       m_first,
     output logic       m_amp,
     output logic       m_resamp,
+    output logic       m_stop,
     output logic       dac_p,
     output logic       dac_z,
     output logic       dac_n,
@@ -277,6 +278,7 @@ module davric_ctrl (
       m_first <= 1'b0;
       m_amp <= 1'b0;
       m_resamp <= 1'b0;
+      m_stop <= 1'b0;
       cal <= 1'b0;
       ramp_reset <= 1'b0;
       ramp_hold <= 1'b0;
@@ -298,18 +300,22 @@ module davric_ctrl (
       cal_fail <= fail_next;
 
       // mode outputs for the next clock
+      // the phases stop in clocks 15 to 19 and through the solve; they run in the start wait,
+      // where the common-mode loop settles
       if (state_next == CALIBRATE || state_next == RUN) begin
         m_idle <= (cycle_next == 5'd0) || (cycle_next >= 5'd15);
         m_sample <= cycle_next == 5'd0;
         m_first <= cycle_next == 5'd1;
         m_amp <= (cycle_next >= 5'd1) && (cycle_next <= 5'd13);
         m_resamp <= (cycle_next >= 5'd2) && (cycle_next <= 5'd14);
+        m_stop <= cycle_next >= 5'd15;
       end else begin
         m_idle <= 1'b1;
         m_sample <= 1'b0;
         m_first <= 1'b0;
         m_amp <= 1'b0;
         m_resamp <= 1'b0;
+        m_stop <= state_next == SOLVE;
       end
       cal <= state_next == CALIBRATE;
       ramp_reset <= (state_next == CALIBRATE) && (phase_next == RAMP_RESET);

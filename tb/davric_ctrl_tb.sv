@@ -14,7 +14,7 @@ module davric_ctrl_tb;
   logic [3:0] test_force_cycle = 4'd0;
   logic [1:0] test_force_value = 2'b01;
 
-  logic       m_idle, m_sample, m_first, m_amp, m_resamp;
+  logic       m_idle, m_sample, m_first, m_amp, m_resamp, m_stop;
   logic       dac_p, dac_z, dac_n, cal, ramp_reset, ramp_hold;
   logic [9:0] dout;
   logic [5:0] dout_fine;
@@ -97,7 +97,7 @@ module davric_ctrl_tb;
   endtask
 
   function automatic logic outputs_unknown();
-    return ^{m_idle, m_sample, m_first, m_amp, m_resamp, dac_p, dac_z, dac_n, cal, ramp_reset,
+    return ^{m_idle, m_sample, m_first, m_amp, m_resamp, m_stop, dac_p, dac_z, dac_n, cal, ramp_reset,
              ramp_hold, dout, dout_fine, dout_valid, cal_busy, cal_fail} === 1'bx;
   endfunction
 
@@ -163,8 +163,8 @@ module davric_ctrl_tb;
         $display("ERROR unknown output at edge %0d", edges);
         $fatal(1);
       end
-      $fdisplay(log_file, "C %0d %b%b%b%b%b %b%b%b %b%b%b %b%b%b %0d %0d %b%b", edges, m_idle,
-                m_sample, m_first, m_amp, m_resamp, cal, ramp_reset, ramp_hold, cal_busy,
+      $fdisplay(log_file, "C %0d %b%b%b%b%b%b %b%b%b %b%b%b %b%b%b %0d %0d %b%b", edges, m_idle,
+                m_sample, m_first, m_amp, m_resamp, m_stop, cal, ramp_reset, ramp_hold, cal_busy,
                 cal_fail, dout_valid, dac_p, dac_z, dac_n, dout, dout_fine, cmp_hi, cmp_lo);
       if (!cal_busy && !busy_seen_low) begin
         busy_seen_low = 1'b1;

@@ -33,6 +33,7 @@ class Clock:
     first: int
     amp: int
     resamp: int
+    stop: int
     cal: int
     ramp_reset: int
     ramp_hold: int
@@ -158,6 +159,7 @@ def split_conversions(trace, wait=cal.WAIT_CLOCKS):
             assert clock.first == (c == 1), (clock.edge, c)
             assert clock.amp == (1 <= c <= 13), (clock.edge, c)
             assert clock.resamp == (2 <= c <= 14), (clock.edge, c)
+            assert clock.stop == (c >= 15), (clock.edge, c)
             assert clock.cal == block[0].cal, clock.edge
             inside.add(start + c)
         conversions.append(block)
@@ -175,7 +177,7 @@ def check_trace(trace, pairs, force_cycle=0, force_value=1, wait=cal.WAIT_CLOCKS
         assert not (clock.valid and clock.busy), clock.edge
 
     for clock in trace.clocks[:wait - 1]:
-        assert (clock.idle, clock.sample, clock.cal, clock.ramp_reset, clock.ramp_hold) == (1, 0, 0, 0, 0)
+        assert (clock.idle, clock.sample, clock.stop, clock.cal, clock.ramp_reset, clock.ramp_hold) == (1, 0, 0, 0, 0, 0)
         assert clock.busy == 1 and clock.fail == 0 and clock.dout == 0 and clock.fine == 0
 
     conversions = split_conversions(trace, wait)
@@ -216,6 +218,7 @@ def check_trace(trace, pairs, force_cycle=0, force_value=1, wait=cal.WAIT_CLOCKS
     assert first - last - 1 == (0 if result.search_fail else MERGE_CLOCKS + SOLVE_CLOCKS)
     for clock in trace.clocks[last:first - 1]:
         assert clock.busy and not clock.fail and not clock.ramp_hold and not clock.valid
+        assert clock.stop and clock.idle and not clock.sample, clock.edge
     assert trace.beta == result.beta
     for clock in trace.clocks[first - 1:]:
         assert not clock.busy and not clock.cal and not clock.ramp_reset and not clock.ramp_hold
@@ -428,7 +431,7 @@ ain [clk rst_n cmp_hi cmp_lo low low low low low low low low]
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p)
 
 actrl [d_clk d_rst_n d_hi d_lo d_p1 d_p0 d_f3 d_f2 d_f1 d_f0 d_v1 d_v0]
-+ [d_idle d_sample d_first d_amp d_resamp d_dac_p d_dac_z d_dac_n d_cal d_ramp_reset d_ramp_hold
++ [d_idle d_sample d_first d_amp d_resamp d_stop d_dac_p d_dac_z d_dac_n d_cal d_ramp_reset d_ramp_hold
 +  d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_f5 d_f4 d_f3o d_f2o d_f1o d_f0o
 +  d_valid d_busy d_fail] null ctrl
 .model ctrl d_cosim simulation="{library}" delay=50p
