@@ -3,7 +3,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG = signoff/davric.toml
 
-.PHONY: all gmid libs typ transitions crossings supply_ramp mismatch test clean
+.PHONY: all gmid libs typ transitions crossings supply_ramp mismatch profile test clean
 
 all: libs
 
@@ -31,6 +31,10 @@ supply_ramp: libs merged
 
 mismatch: libs merged
 	$(SIGNOFF) sim benches/outside.toml transitions_mismatch --corner tt --out build/sim/mismatch
+
+# the converter run with ngspice's counts split by phase of calibration
+profile: libs merged
+	$(SIGNOFF) sim benches/outside.toml profile --corner $(CORNER) --out build/sim/profile
 
 crossings: libs layout
 	$(PYTHON) scripts/crossings.py

@@ -57,10 +57,8 @@ bvinn vinn_src 0 v = 0.9 - v(diff) / 2
 rvinp vinp_src vinp 100
 rvinn vinn_src vinn 100
 
-* ramp start below each transition of d(1), through 1 kohm
-* the lower start is the product's 0.6 V, because clock 1 places the lower threshold about
-* 40 mV further out than the later clocks
-bvramp vramp_src 0 v = v(ramp_upper) > 0.5 ? 1.04 : 0.60
+* ramp start below each transition of d(1), lower_start and upper_start from the deck, through 1 kohm
+bvramp vramp_src 0 v = v(ramp_upper) > 0.5 ? {upper_start} : {lower_start}
 rvramp vramp_src vramp0 1k
 
 xdut vdd 0 vinp vinn refp refn vcm vramp0 clk rst_n pairs pairs fc3 fc2 fc1 fc0 fv1 fv0
