@@ -7,7 +7,9 @@ xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * signal and threshold pairs
 * gm/ID 10 to 15 at L 0.5 over the 0.8 to 1.0 V inputs (make gmid), about 2.8 mV Vth sigma a device
-* both pairs are equal and see the same 0.9 V common mode, so the trip point is thp - thn exactly
+* both pairs are equal, so with the input at the ladder's 0.9 V common mode the trip point is thp - thn.
+* the pairs share one tail: in clock 1 at the lower transition of calibration the input sits near
+* 0.874 V, and the trip point moves out by about 1.5 mV per mV, to -0.239 V at tt
 xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xthn left thn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
