@@ -4,7 +4,9 @@ vdd vdd 0 pwl(0 {supply_start} {supply_rise} {vdd})
 .include $ROOT/benches/board.spice
 
 * clock and reset
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+* clk starts high, so that clkgen's mode latches are open at the operating point; closed, they
+* settled midway there and the switches they drive drew 134 uA from the vcm pin
+vclk clk_src 0 pulse({vdd} 0 100n 1n 1n 99n 200n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rrst rst_src rst_n 50
