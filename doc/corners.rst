@@ -29,15 +29,20 @@ Results
 -------
 
 The drawn ota, cmfb and mdac_caps are simulated from Magic's extracted
-netlists and every other leaf from its schematic. The loopgain and
-mdac_gain figures come from ``scripts/crossings.py --only mdac_gain
-loopgain`` on 2026-12-21, on the drawing of commit 91e8318, in which b1's
-switch to vcm stands one place further in (Design failures,
-"Back-end step smaller at d = -1 on the extracted MDAC"). Every other figure comes
-from one run of ``make crossings`` on 2026-12-20, on the working tree of
-the commit that adds this file; the cells of those benches have not
-changed since. The startup, ramp, input_switch and clkgen benches at
-ff_high_rc finished after the table was first drawn up, in the same run.
+netlists and every other leaf from its schematic. The clkgen and mdac_gain
+figures come from ``scripts/crossings.py --only clkgen mdac_gain`` on
+2026-12-22, on commit cdb8971, where clkgen stops its phases on ``m_stop``
+and its two-finger cells and mode latches are written out from the kit's
+devices; its non-overlap there is the smaller of the two at the edges of
+``clk``, where the earlier runs measured one. The loopgain figures come from
+``scripts/crossings.py --only mdac_gain loopgain`` on 2026-12-21, on the
+drawing of commit 91e8318, in which b1's switch to vcm stands one place
+further in (Design failures, "Back-end step smaller at d = -1 on the
+extracted MDAC"). Every other figure comes from one run of ``make
+crossings`` on 2026-12-20, on the working tree of the commit that adds this
+file; the cells of those benches have not changed since. The startup, ramp,
+input_switch and clkgen benches at ff_high_rc finished after the table was
+first drawn up, in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +105,12 @@ ff_high_rc finished after the table was first drawn up, in the same run.
      - 8.06
    * - mdac_gain, gain_first (1.96 to 2.04)
      - 1.9815
-     - 1.9755
-     - 1.9746
+     - 1.9757
+     - 1.9748
      - 1.9775
-     - 1.9791
+     - 1.9792
      - 1.9756
-     - 1.9803
+     - 1.9804
    * - mdac_gain, gain_back (1.96 to 2.04)
      - 1.9890
      - 1.9870
@@ -116,12 +121,12 @@ ff_high_rc finished after the table was first drawn up, in the same run.
      - 1.9898
    * - mdac_gain, step_ratio_pct (within 0.1 %)
      - -0.0009
-     - 0.0031
-     - -0.0047
-     - 0.0031
-     - -0.0147
-     - 0.0032
-     - -0.0053
+     - 0.0025
+     - -0.0080
+     - 0.0029
+     - -0.0054
+     - 0.0014
+     - -0.0033
    * - comparator_offset, decision_ns (at most 3 ns)
      - 1.41
      - 0.93
@@ -147,13 +152,13 @@ ff_high_rc finished after the table was first drawn up, in the same run.
      - 105.2
      - 93.8
    * - clkgen, nonoverlap_ns (at least 2 ns)
-     - 4.31
-     - 2.47
-     - 2.12
-     - 2.95
-     - 3.13
-     - 3.44
-     - 3.18
+     - 4.20
+     - 2.40
+     - 2.07
+     - 2.88
+     - 3.04
+     - 3.39
+     - 3.10
 
 Figures in bold miss their row. The ota_gain rows miss at ff_low_supply:
 the fast corner's larger current raises the saturation voltages of the fold

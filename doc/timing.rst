@@ -17,17 +17,26 @@ on the falling edge of ``clk``, and the comparator latches change only at the
 rising edge of ``strobe``, so the select changes only while ``phia_dac`` is
 low.
 
+While nothing is converted, in clocks 15 to 19 and through the solve, the
+controller raises ``m_stop``. It gates ``clk`` at the input of ``clkgen``, so
+the phases stop in H with every reset on, the strobe at rest and the CMFB
+holding its charge. ``m_stop`` changes just after a rising edge of ``clk``,
+while H is due anyway, so the phases neither glitch when they stop nor when
+they start again with clock 0. In the start wait the phases run, and the
+common-mode loop settles there.
+
 Phases
 ------
 
-``clkgen`` makes the phases from ``clk`` with kit standard cells at
-transistor level. Each delay is a poly resistor and a MIM capacitor squared
-up by an inverter: 2.1 ns for the non-overlap and the early lead, and a
-longer section for ``phia_dac``. The clkgen bench (clkgen alone, the switch
-gates as lumped loads) printed the figures below in
-``signoff sim signoff/davric.toml clkgen`` on 2026-12-20, at each corner, on
-the working tree that widened the hold-loop switches (t1x, b3out and b1out
-at 30/60 um, loaded as 90 and 180 fF in the bench).
+``clkgen`` makes the phases from ``clk`` with kit standard cells and, where a
+cell has two fingers or more devices than its function needs, with the same
+gates written out from the kit's devices. Each delay is a poly resistor and a
+MIM capacitor squared up by an inverter: 2.1 ns for the non-overlap and the
+early lead, and a longer section for ``phia_dac``. The clkgen bench (clkgen
+alone, the switch gates as lumped loads) printed the figures below in
+``signoff sim signoff/davric.toml clkgen`` on commit e6119bf (2026-12-22), at
+each corner. The non-overlap is the smaller of the two at the edges of
+``clk``.
 
 ====== =========== ========== ============ ============ ============ ========== ===========
 Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves  b1 leaves
@@ -36,10 +45,42 @@ Corner Non-overlap Early lead ``phia_dac`` Top plates   b3 meets the t1 leaves  
                                            plates       lets go      opens      clock 1
                                                                                 strobe
 ====== =========== ========== ============ ============ ============ ========== ===========
-tt     3.00 ns     2.61 ns    6.85 ns      2.41 ns      0.71 ns      2.32 ns    3.83 ns
-ss     4.59 ns     3.93 ns    9.70 ns      3.66 ns      1.03 ns      3.54 ns    5.79 ns
-ff     2.16 ns     1.84 ns    5.15 ns      1.67 ns      0.60 ns      1.60 ns    2.86 ns
+tt     2.92 ns     2.60 ns    6.92 ns      2.47 ns      0.52 ns      2.42 ns    3.90 ns
+ss     4.50 ns     3.91 ns    9.82 ns      3.79 ns      0.77 ns      3.69 ns    5.89 ns
+ff     2.11 ns     1.84 ns    5.20 ns      1.69 ns      0.45 ns      1.66 ns    2.90 ns
 ====== =========== ========== ============ ============ ============ ========== ===========
+
+In the same runs the phases stayed stopped for 400 ns with ``m_stop`` high
+(``phih`` at least 1.68 V, ``phia`` at most 12 mV), and after it fell the
+first non-overlap was 2.21 ns at ff.
+
+Windows of the controller's outputs
+-----------------------------------
+
+Two outputs of the controller race the phases. The DAC select is a
+combinational path from the comparator latches, and must settle between the
+comparators' decision and the rise of ``phia_dac``. The mode outputs leave
+their registers at the rising edge of ``clk``, pass the latches once
+``phia`` has fallen, and are used from the rise of ``phih``, so their window
+runs from the rise of ``clk`` to the rise of ``phih``. The table gives both
+per corner from the same clkgen runs, with the comparators' decision time
+at 1 mV overdrive, the worst of ten mismatch samples in the comparator_offset
+runs of the sign-off run of commit 4c8927b.
+
+====== ============ ======== ============== ============= ============== ===============
+Corner ``strobe``   Decision Comparator to  ``clk`` rise  ``clk`` rise   Mode outputs
+       rise to      time     DAC select     to ``phia``   to ``phih``    window
+       ``phia_dac``          window         fall          rise
+       rise
+====== ============ ======== ============== ============= ============== ===============
+tt     6.58 ns      1.07 ns  5.51 ns        3.18 ns       6.10 ns        6.10 ns
+ss     9.30 ns      1.55 ns  7.75 ns        4.78 ns       9.28 ns        9.28 ns
+ff     4.94 ns      0.81 ns  4.13 ns        2.22 ns       4.33 ns        4.33 ns
+====== ============ ======== ============== ============= ============== ===============
+
+The controller's flow must hold the comparator-to-DAC path to 4 ns, under the
+window at ff, and the clock-to-output of the mode outputs to the window of
+each corner. ``m_stop`` has the whole high half of ``clk`` as its window.
 
 ============== ===========================================================
 Net            Waveform
@@ -67,6 +108,7 @@ Output          High in clocks       Meaning
 ``m_first``     1                    C1 and C3 both across the OTA
 ``m_amp``       1 to 13              amplify in A with the DAC select
 ``m_resamp``    2 to 14              C1 samples the residue in H
+``m_stop``      15 to 19, solve      the phases stop in H
 ``dac_p``       A of 1 to 13         decision +1 (combinational)
 ``dac_z``       A of 1 to 13         decision 0 (combinational)
 ``dac_n``       A of 1 to 13         decision -1 (combinational)
@@ -105,8 +147,8 @@ Control      Connects                     Logic
 
 ``idle``, ``sample``, ``first`` and ``amp`` are the latched mode outputs. In
 the idle clocks other than clock 0 the resets are held on and do not follow
-the phases, and the strobe rests, so an idle converter switches only its
-clock tree and the CMFB.
+the phases, and the strobe rests. Where ``m_stop`` is high the phases stop
+as well, so the converter switches only the first gate of ``clkgen``.
 
 The input switch takes ``sample = s_samp`` and the level ``cal``. Every
 control reaches its switch as a pair of complementary nets, for example
