@@ -289,3 +289,79 @@ rows, and the converter and transitions rows (worst code error -0.193 LSB,
 worst transition DNL -0.156 LSB, both at ss); the OTA fault on a patched
 copy in the same run; the mdac_gain bench at tt, ss and ff (README,
 Results).
+
+Findings on the drawn MDAC
+--------------------------
+
+The third round of the review (Design review of the plan, section "Review
+of the drawn MDAC") read the project of commit 5092e02 with the drawn MDAC,
+one ``.ci/run`` of it, and the plan for the model, the controller's bench and
+flow, the faults and the datasheet. Its findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - 21
+     - ``.ci/run`` took 6,579 s and 6,902 s against the 7,200 s limit. The
+       six long runs and the 60 runs of the mdac_gain and comparator_offset
+       decks already filled the machine, and the model bench as planned
+       would have run those decks again for each corner and seed.
+     - serious
+     - The long runs cut to at most 60 % of their cost: the upper ramp start
+       for each corner, clkgen's phases stopped while nothing is converted,
+       and 413 MOSFETs in place of 493 (Design failures, Simulation time).
+       Every long run prints ngspice's counts. The model bench takes over
+       the per-seed block runs, and the transitions bench runs its block
+       decks beside the converter deck.
+     - The counts of the long runs of each ``.ci/run`` against those of
+       commit 5092e02 (Design failures, Simulation time); ci_time.
+     - cuts yes; model bench later
+   * - 22
+     - The DAC select must settle between the comparators' decision and the
+       rise of ``phia_dac``, about 4.1 ns at ff, not 5 ns, and the mode
+       outputs are used from the rise of ``phih``, not within the
+       non-overlap alone.
+     - serious
+     - doc/timing.rst tabulates both windows per corner from the clkgen
+       bench. The flow holds the comparator-to-DAC path to 4 ns and the mode
+       outputs to each corner's window, and the benches take the flow's
+       delays.
+     - The clkgen bench (Clock phases and switch controls, Windows of the
+       controller's outputs); the flow's slack rows.
+     - table yes; flow later
+   * - 23
+     - converter.py and transitions.py printed cal_fail but accepted the
+       record, so a calibration that failed with beta left at 0.5 passed
+       code_error at ss and ff.
+     - serious
+     - Both post scripts refuse a record in which cal_busy never falls or
+       cal_fail is high once it has, or at the last conversion.
+     - pytest on the records of tests/cases/post_records.csv: one of each
+       kind per script that must fail, and one that must pass.
+     - yes
+   * - 24
+     - The power row counts the transistors only, since the controller runs
+       in d_cosim and draws nothing.
+     - serious
+     - The flow prints the controller's power at tt, with a row of the
+       project's own at 0.1 mW, and the README and datasheet give the sum.
+     - The flow's power row; the datasheet's table.
+     - later (with the flow)
+   * - 25
+     - The model would take the ramp's bend and the sampling charge as
+       constants, the comparator thresholds at 0.9 V only while clock 1
+       sees about 0.874 V at the lower transition, and no model row sees
+       ff at 1.7 V and 70 C, where the OTA's gain at swing is lowest.
+     - serious
+     - The model bench runs the ramp and input_switch decks, takes each
+       threshold at clock 1's common modes, and has INL and SNDR rows of
+       its own at ff, 1.7 V and 70 C.
+     - The model's inl and sndr rows; model_agreement.
+     - later (with the model)

@@ -354,6 +354,32 @@ First conversion lost in the mdac_gain deck
    1e-4 gave 0.19603 V and every other point within 0.4 mV of the run at
    3e-4, so the deck runs at 1e-4 again.
 
+Mode latches midway at the operating point
+   The first converter run with clkgen's mode latches written out as
+   transmission-gate latches (commit e6119bf, ss, 2026-12-22) calibrated,
+   but beta came out 0.50315 against 0.50331, and the lower search flipped on
+   its second conversion where the earlier circuit flipped on its third. The
+   converter benches started with ``clk`` low, so ``phia`` was high and the
+   latches were closed at the operating point, where all four settled at
+   0.76 V. The switches they drive then drew 134 uA from the vcm pin, which
+   left that pin 13 mV low, and its 100 nF behind 100 ohm took tens of
+   microseconds to recover. The output common mode in clock 1 of the first
+   search conversions sat 6 to 9 mV low and the held differential 4 to 8 mV
+   off, decaying by about half a conversion. The kit's dlxtn_1 had found a
+   different operating point. The converter benches now start ``clk`` high,
+   as the mdac_gain and settling benches already did, so the latches are
+   open at the operating point: the vcm pin draws under 1 uA there, and a run
+   to 17 us at ss held the first search conversions at -0.2802 V with a
+   common mode of 0.8917 V, against -0.2811 V and 0.8925 V before the change
+   of clkgen.
+
+Non-overlap measured at one edge
+   The clkgen bench took the non-overlap as the smaller of two differences,
+   but counted the rise of ``phih`` one clock late, so only the gap at the
+   falling edge of ``clk`` was measured. Both gaps are now taken, one at each
+   edge of ``clk``, and the smaller is 2.11 ns at ff (clkgen bench on commit
+   e6119bf).
+
 Simulation time
 ---------------
 
@@ -508,3 +534,100 @@ slower still lands it, and ci_time stays in signoff/pending until
     calibration ended at 141.9 us (tt), 165.9 us (ss) and 129.9 us (ff) in
     the converter runs. The transitions run at ss ended 688 s inside its
     120-minute limit. ci_time stays listed.
+22. Counts of commit 5092e02 with ``rusage`` after the transient, run on
+    this machine on 2026-12-22 with the profile deck (``make profile``,
+    which stops ngspice at every microsecond to print its counts and adds
+    no breakpoint), three runs sharing the machine. A run's cost is counted
+    as its transient iterations times the MOSFETs that it evaluates, 493 in
+    that circuit.
+
+    ========================= ========== ==================== ==========
+    Run                       Iterations Timepoints (accepted Calibration
+                                         , rejected)          ends
+    ========================= ========== ==================== ==========
+    converter, tt             1,266,567  266,069 (193,980,    141.9 us
+                                         71,388)
+    converter, ss             1,445,070  306,079 (223,464,    165.9 us
+                                         81,812)
+    converter, ff             1,175,633  247,053 (181,396,    129.9 us
+                                         65,031)
+    ========================= ========== ==================== ==========
+
+    By phase at ss, in simulated us and iterations: reset 0.3 us and 2,399,
+    each ramp reset 4 us and about 31,000, the lower search 12 us and
+    91,622, each set of eight forced conversions 32 us and about 245,500,
+    the upper search 48 us and 367,028, the merge and solve 33.6 us and
+    184,524, the eight levels 31.5 us and 244,780. An active conversion
+    costs about 7,700 iterations a microsecond and the solve, where nothing
+    is converted, 5,500. The upper search is the one part that grows at ss:
+    it takes twelve conversions there, six at tt and four at ff.
+23. The ramp in the same runs, at the end of each search conversion's
+    sample: from the 1.04 V start at ss it rose by 9.2, 8.7, 8.1, 7.6, 7.1,
+    6.6, 6.2, 5.7, 5.4, 5.1 and 4.7 mV a conversion, because the charge that
+    each sample takes grows with the distance from vcm while the ramp
+    current is 0.65 times nominal. Clock 1's upper threshold lay between
+    held outputs of +0.197 and +0.202 V at ss, +0.196 and +0.210 V at tt and
+    +0.196 and +0.227 V at ff, where the ramp rose by about 5, 15 and 31 mV
+    a conversion. At the lower transition the 0.6 V start saw -1 first at
+    every corner and flipped on the third conversion at tt and ss and the
+    second at ff.
+24. Upper ramp start for each locked corner: 1.097 V (tt), 1.109 V (ss) and
+    1.081 V (ff), told apart in the decks by the supply, put the first
+    search sample about two conversions' rise below clock 1's threshold
+    (5 to 10 mV at ss, 15 to 30 mV at tt, 33 to 64 mV at ff). The lower
+    start stays at the product's 0.6 V. In the runs of items 27 and 28
+    each search saw its own side first and flipped within three
+    conversions at every corner. The supply-ramp and mismatch runs keep
+    0.6 V and 1.04 V, which leave room for mismatch in clock 1's
+    thresholds.
+25. Phases stopped while nothing is converted: the controller's new output
+    ``m_stop`` holds clkgen in H in clocks 15 to 19 and through the solve
+    (Clock phases and switch controls). On the first 12 us of the converter
+    deck at tt, 80,241 iterations against 94,206. Over a whole run a
+    stopped microsecond of the solve costs about 740 iterations, against
+    5,500 while it clocked. The 256-clock start wait still clocks, so that the
+    common-mode loop settles there. Over the whole run at ss the merge and
+    solve fell from 184,524 to 24,924 iterations (item 27).
+26. Fewer MOSFETs per clock edge: clkgen's inv_2, nor2_2 and buf_2 are
+    written out from the kit's devices with each device's two fingers as
+    one instance (m=2), and its four dlxtn_1 latches are eight-device
+    transmission-gate latches, the sample latch giving sample_n from its
+    storage inverter. clkgen holds 208 MOSFETs instead of 288 and the
+    converter 413 instead of 493. At ff the clkgen bench's smallest
+    margin, b3 meeting the output after the input lets go, went from 0.60
+    to 0.45 ns, and the non-overlap is 2.11 ns (Clock phases and switch
+    controls). A shorter solve was not needed once the solve stops the
+    phases, and the ramp-reset conversions still clock, because the first
+    of them is the only time the benches give the common-mode loop to
+    settle after the operating point.
+27. Whole runs of commit 9149001 on this machine (2026-12-22, four runs
+    sharing the machine), against item 22:
+
+    ============================= ========== ========== ========= ======
+    Run                           Iterations Timepoints Cal. ends Cost
+                                                                  ratio
+    ============================= ========== ========== ========= ======
+    converter, tt                 853,689    194,529    130.0 us  0.565
+    converter, ss (profile deck)  858,093    195,804    130.0 us  0.497
+    converter, ff (profile deck)  776,186    179,799    122.0 us  0.553
+    transitions, ss               960,575    218,382    130.0 us  0.513
+    ============================= ========== ========== ========= ======
+
+    The cost ratio is iterations times 413 MOSFETs over the same run's
+    iterations times 493 in item 22; the transitions run at ss is taken
+    against its own baseline (item 28). At ss by phase: each search 12 us
+    and about 77,000 iterations, each set of forced conversions 32 us and
+    about 206,800, the merge and solve 24,924, the levels 208,450. Beta
+    was 0.50314 (tt), 0.50332 (ss) and 0.50310 (ff), within 1e-5 of the
+    runs of item 22 at tt and ss and 4.6e-5 lower at ff. The code errors moved by at most 0.013 LSB at ss and
+    ff, and at tt by 0.031 LSB at -0.12 V and 0.016 LSB at -0.31 V and
+    +0.09 V, which are one and two steps of dout_fine (1/64 LSB). The
+    stimulus differs from that of item 22 by the upper start and by the
+    clock, which starts high and so moves every edge 100 ns later, and
+    the switch edges of clkgen moved by up to 0.3 ns, so the noise-free
+    residues of those levels landed on other steps. Power fell from
+    0.178 to 0.175 mW at tt, because the phases stop in the idle clocks.
+    After the longest stop, the 33.6 us of merge and solve at ff and 70 C,
+    the output common mode in clock 1 of the first conversion was 0.8963
+    V, against 0.8952 V in the run of item 22 and 0.8961 to 0.8962 V in
+    the conversions after it.
