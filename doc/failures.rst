@@ -631,3 +631,10 @@ slower still lands it, and ci_time stays in signoff/pending until
     the output common mode in clock 1 of the first conversion was 0.8963
     V, against 0.8952 V in the run of item 22 and 0.8961 to 0.8962 V in
     the conversions after it.
+28. The transitions runs of commit 5092e02 with ``rusage`` added, on this
+    machine (2026-12-22, three runs sharing the machine): 1,389,686
+    iterations and 292,241 timepoints at tt, 1,569,719 and 332,661 at ss,
+    1,298,140 and 272,599 at ff. The run at ss is the costliest of the six
+    long runs, 1,569,719 times 493. The transitions run at ss of item 27
+    costs 0.513 of it; its worst transition DNL was -0.141 LSB against
+    -0.156 LSB, one step of dout_fine.
