@@ -280,13 +280,13 @@ numbering above.
      - yes
 
 The runs behind the "yes" entries: ``.ci/run`` on a clean clone of commit
-4c8927b (2026-12-22), whose ``signoff run`` gave SIGNOFF PASS on
-signoff/mdac.toml (settling 0.179 LSB at ss and 0 C on the raw extraction,
+aed79e6 (2026-12-22), whose ``signoff run`` gave SIGNOFF PASS on
+signoff/mdac.toml (settling 0.174 LSB at ss and 0 C on the raw extraction,
 the layout fault caught by LVS) and met every transistor row of
 signoff/davric.toml at every corner on the extracted MDAC: the ota_gain
 rows (67.73 dB at swing, ss and 70 C), the sampled comparator and mdac_gain
-rows, and the converter and transitions rows (worst code error -0.193 LSB,
-worst transition DNL -0.156 LSB, both at ss); the OTA fault on a patched
+rows, and the converter and transitions rows (worst code error +0.203 LSB
+at tt, worst transition DNL -0.141 LSB at ss); the OTA fault on a patched
 copy in the same run; the mdac_gain bench at tt, ss and ff (README,
 Results).
 
@@ -329,8 +329,8 @@ flow, the faults and the datasheet. Its findings continue the numbering.
        outputs are used from the rise of ``phih``, not within the
        non-overlap alone.
      - serious
-     - doc/timing.rst tabulates both windows per corner from the clkgen
-       bench. The flow holds the comparator-to-DAC path to 4 ns and the mode
+     - Clock phases and switch controls tabulates both windows per corner
+       from the clkgen bench. The flow holds the comparator-to-DAC path to 4 ns and the mode
        outputs to each corner's window, and the benches take the flow's
        delays.
      - The clkgen bench (Clock phases and switch controls, Windows of the
@@ -365,3 +365,10 @@ flow, the faults and the datasheet. Its findings continue the numbering.
        its own at ff, 1.7 V and 70 C.
      - The model's inl and sndr rows; model_agreement.
      - later (with the model)
+
+The runs behind the "yes" entries of findings 21 to 23 are the same
+``.ci/run`` of commit aed79e6, whose six long runs cost 0.50 to 0.58 of
+those of commit 5092e02 by count (Design failures, Simulation time) and
+whose ``make test`` ran the post-record cases, and the clkgen bench on
+commit e6119bf for the windows (Clock phases and switch controls, section
+"Windows of the controller's outputs").

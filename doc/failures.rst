@@ -638,3 +638,36 @@ slower still lands it, and ci_time stays in signoff/pending until
     long runs, 1,569,719 times 493. The transitions run at ss of item 27
     costs 0.513 of it; its worst transition DNL was -0.141 LSB against
     -0.156 LSB, one step of dout_fine.
+29. ``.ci/run`` on a clean clone of commit aed79e6, alone on this machine
+    (2026-12-22, CI=true, an empty HOME), took 1,434 s and passed, with
+    every transistor row of signoff/davric.toml met at every corner on the
+    extracted MDAC and SIGNOFF PASS on signoff/mdac.toml. Its long runs
+    against items 22 and 28, the cost ratio being iterations times 413
+    over the baseline's iterations times 493:
+
+    ================ ========== ================= ========== ===== ======= ==========
+    Run              Iterations Timepoints        Baseline   Ratio Cost    CPU
+                                (accepted,        iterations       ratio
+                                rejected)
+    ================ ========== ================= ========== ===== ======= ==========
+    converter, tt    853,689    194,529 (146,756, 1,266,567  0.674 0.565   1,136 s
+                                47,115)
+    converter, ss    858,670    195,670 (146,923, 1,445,070  0.594 0.498   1,121 s
+                                48,117)
+    converter, ff    776,554    179,612 (136,075, 1,175,633  0.661 0.553   1,004 s
+                                42,953)
+    transitions, tt  958,982    217,806 (163,999, 1,389,686  0.690 0.578   1,247 s
+                                53,055)
+    transitions, ss  960,575    218,382 (163,756, 1,569,719  0.612 0.513   1,269 s
+                                53,919)
+    transitions, ff  876,515    202,016 (152,796, 1,298,140  0.675 0.566   1,138 s
+                                48,566)
+    ================ ========== ================= ========== ===== ======= ==========
+
+    The costliest run, the transitions run at ss, costs 0.513 of the
+    costliest before, and the six together 0.544 of theirs. The CPU column
+    is ngspice's own analysis time in the run log. The transitions run at ss
+    went at about 760 iterations a second of CPU, where the same run in item
+    21 took 6,512 s for about the baseline's 1,569,719, about 240 a second.
+    Most of the fall from 110 to 24 minutes is therefore this machine's day,
+    and the cuts account for the rest.

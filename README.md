@@ -28,7 +28,7 @@ Each figure names its source and run. "Extracted" means ota, cmfb and
 mdac_caps from Magic's extraction of the drawing, merged by layout/merge.py
 as signoff/davric.toml uses them, with every other leaf from its schematic;
 "schematic" means every leaf from its schematic with estimated wire loads.
-The sign-off run of commit 4c8927b is `.ci/run` on a fresh clone on this
+The sign-off run of commit aed79e6 is `.ci/run` on a fresh clone on this
 machine on 2026-12-22, CI=true and an empty HOME, which runs `signoff run`
 on both configurations; its figures are the worst over the samples and the
 temperatures of each row. signoff's own table of that run labels each row
@@ -38,11 +38,11 @@ extraction.
 
 | Row | Limit | tt | ss | ff | Source | Met |
 |---|---|---|---|---|---|---|
-| code_error_typ, code error at DC after calibration | within 1 LSB at tt | +0.174 LSB |  |  | extracted, sign-off run of commit 4c8927b | yes |
-| code_error, same, every corner | within 1.5 LSB | +0.174 LSB | -0.193 LSB | +0.176 LSB | same | yes |
-| power while converting | at most 1 mW at tt | 0.178 mW | (0.142 mW) | (0.240 mW) | same | yes |
-| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.094 LSB | -0.156 LSB | +0.094 LSB | same | yes |
-| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C |  | 0.177 LSB |  | same; the raw extraction gave 0.179 LSB in the same run (signoff/mdac.toml, SIGNOFF PASS) | yes |
+| code_error_typ, code error at DC after calibration | within 1 LSB at tt | +0.203 LSB |  |  | extracted, sign-off run of commit aed79e6 | yes |
+| code_error, same, every corner | within 1.5 LSB | +0.203 LSB | +0.175 LSB | +0.173 LSB | same | yes |
+| power while converting | at most 1 mW at tt | 0.175 mW | (0.139 mW) | (0.237 mW) | same | yes |
+| transition_dnl, forced pairs after calibration | within 0.5 LSB | -0.094 LSB | -0.141 LSB | +0.094 LSB | same | yes |
+| settling, residue error 80 ns after a full-scale step | at most 0.25 LSB at ss, 0 and 70 C |  | 0.178 LSB |  | same; the raw extraction gave 0.174 LSB in the same run (signoff/mdac.toml, SIGNOFF PASS) | yes |
 | pm_diff, lowest of reset, clock 1 hold, hold and amplify | at least 60 deg, 0 and 70 C | 80.6 deg | 74.6 deg | 79.8 deg | same | yes |
 | pm_cm, lowest of the same four | at least 45 deg, 0 and 70 C | 88.7 deg | 87.7 deg | 89.0 deg | same | yes |
 | startup, bias and output common mode settled | at most 50 us | 9.7 us | 11.2 us | 15.5 us | same | yes |
@@ -51,9 +51,9 @@ extraction.
 | comparator_offset_hi, sigma of 10 samples | at most 15 mV | 8.72 mV | 9.07 mV | 8.34 mV | same (no drawn leaf) | yes |
 | comparator_offset_lo, sigma of 10 samples | at most 15 mV | 5.26 mV | 5.54 mV | 5.00 mV | same | yes |
 | comparator_decision, 1 mV overdrive, every sample | at most 3 ns | 1.07 ns | 1.55 ns | 0.81 ns | same | yes |
-| mdac_gain_first, every one of 10 samples | 1.96 to 2.04 | 1.9786 to 1.9799 | 1.9811 to 1.9820 | 1.9746 to 1.9756 | same | yes |
+| mdac_gain_first, every one of 10 samples | 1.96 to 2.04 | 1.9786 to 1.9800 | 1.9810 to 1.9820 | 1.9748 to 1.9758 | same | yes |
 | mdac_gain_back, every one of 10 samples | 1.96 to 2.04 | 1.9867 to 1.9889 | 1.9863 to 1.9891 | 1.9871 to 1.9881 | same | yes |
-| mdac_step_ratio, every one of 10 samples | within 0.1 % | -0.013 to +0.013 % | -0.017 to +0.019 % | -0.015 to +0.003 % | same | yes |
+| mdac_step_ratio, every one of 10 samples | within 0.1 % | -0.010 to +0.012 % | -0.017 to +0.018 % | -0.009 to -0.000 % | same | yes |
 | ramp_margin | at least 1.6 | 3.12 | 2.02 | 5.03 | same (no drawn leaf) | yes |
 | input_switch_ron, worst over 0.5 to 1.3 V | at most 300 ohm | 92.3 ohm | 102.5 ohm | 94.9 ohm | same | yes |
 
@@ -61,11 +61,15 @@ Code errors are the worst of eight levels from -0.72 V to +0.73 V, with
 gain and offset removed by a least-squares line, on `dout` with
 `dout_fine`. Each figure of a row with two temperatures is the worse one.
 Power at ss and ff is in brackets because the specification states it at
-tt only. Calibration gave beta 0.50314 (tt), 0.50331 (ss) and 0.50313 (ff)
-in the converter runs, and the transitions runs the same within 4e-6. The
-whole `.ci/run` took 6,579 s, the converter run at ss 6,089 s of it and
-the transitions run at ss 6,512 s, from their run folders' file times,
-against the 120 minutes that signoff/davric.toml gives each.
+tt only. Calibration gave beta 0.50314 (tt), 0.50332 (ss) and 0.50309 (ff)
+in the converter runs, and the transitions runs the same within 2e-5. The
+whole `.ci/run` took 1,434 s alone on this machine. Its six long runs took
+776,554 to 960,575 transient iterations each, 0.50 to 0.58 of the same runs
+of commit 5092e02 by iterations times MOSFETs, and 1,004 to 1,269 s of CPU
+(Design failures, Simulation time). The benches start the upper search
+just below the transition at each corner, the phases stop while nothing is
+converted, and clkgen holds 208 MOSFETs instead of 288. The machine ran
+about three times faster that day than in the 6,579 s run of commit 4c8927b.
 
 On the drawing of commit d40b669 the whole converter at tt (runs of
 2026-12-21 with KLU, Design failures, Simulation time) calibrated to beta
@@ -80,7 +84,9 @@ extracted MDAC. The supply-ramp run is on the drawing of commit 91e8318
 (2026-12-21), with the lower ramp start then at 0.64 V. The mismatch runs
 (2026-12-22, the same drawing and the benches of commit 4c8927b) start the
 lower search at 0.60 V, as the benches now do, and calibration ended at
-137.9 us in both.
+137.9 us in both. Neither has been run again since clkgen stops its phases
+on `m_stop` (commit e6119bf) and the benches start their clock high, and
+both keep the upper start at 1.04 V.
 
 | Run | Result |
 |---|---|
@@ -95,12 +101,12 @@ clocks (Design failures, "Lower search stuck at a mismatch seed").
 The crossed corners are tabulated in Crossed corners.
 
 During the converter and transitions runs ngspice prints "XSPICE time is
-behind vtime" from the controller's d_cosim instance, 280 to 665 times a
-run. In the sign-off run of commit 4c8927b the Verilator side was ahead of
+behind vtime" from the controller's d_cosim instance, 237 to 561 times a
+run. In the sign-off run of commit aed79e6 the Verilator side was ahead of
 the analog one by at most 8.2 ps (counted from the run logs), against the
 100 ns half period of the 5 MHz clock and the smallest clkgen timing margin
-of 0.60 ns (b3 meeting the output after the input lets go, at ff, in the
-clkgen bench of 2026-12-20).
+of 0.45 ns (b3 meeting the output after the input lets go, at ff, in the
+clkgen bench on commit e6119bf).
 
 ## Layout
 
@@ -133,6 +139,7 @@ multiplier (`make merged`), and every other leaf from its schematic.
 | `make core` | the layout, `signoff run signoff/mdac.toml`, then the settling and loop-gain benches of signoff/davric.toml on the extracted MDAC |
 | `make crossings` | each block's shortest bench at the crossed corners of benches/crossings.toml, one line a bench and crossing (Crossed corners) |
 | `make supply_ramp`, `make mismatch` | the long runs kept out of CI (benches/outside.toml): the converter from a supply ramp, and the transitions bench with mismatch on |
+| `make profile CORNER=ss` | the converter run with ngspice's iterations and timepoints split by phase of calibration (benches/outside.toml) |
 | `make gmid` | the gm/ID tables and their plot (doc/gmid.png, a generated file) |
 
 The project needs `signoff`, the sign-off command of this design environment,
