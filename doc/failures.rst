@@ -575,7 +575,7 @@ slower still lands it, and ci_time stays in signoff/pending until
     1.081 V (ff), told apart in the decks by the supply, put the first
     search sample about two conversions' rise below clock 1's threshold
     (5 to 10 mV at ss, 15 to 30 mV at tt, 33 to 64 mV at ff). The lower
-    start stays at the product's 0.6 V. In the runs of items 27 and 28
+    start stays at the product's 0.6 V. In the runs of items 27 and 29
     each search saw its own side first and flipped within three
     conversions at every corner. The supply-ramp and mismatch runs keep
     0.6 V and 1.04 V, which leave room for mismatch in clock 1's
