@@ -288,9 +288,9 @@ def edges(signal, rising=True, longest_unknown=1e-9):
     return np.array(found)
 
 
-def calibration_end(vcd, settle=100e-9):
+def calibration_end(vcd, last=None, settle=100e-9):
     """Time at which cal_busy falls; a record where it never falls, or where cal_fail is
-    high once it has, is refused."""
+    high once it has or at the time last, is refused."""
     for name in ("r_busy", "r_fail"):
         if name not in vcd:
             raise RecordError(f"{name} is not in the record")
@@ -298,8 +298,9 @@ def calibration_end(vcd, settle=100e-9):
     if falls.size == 0:
         raise RecordError("cal_busy never fell, so calibration did not end")
     end = float(falls[0])
-    if bit_at(vcd["r_fail"], end + settle):
-        raise RecordError(f"cal_fail is high after calibration ended at {end:g} s")
+    for when in (end + settle, last):
+        if when is not None and bit_at(vcd["r_fail"], when):
+            raise RecordError(f"cal_fail is high at {when:g} s, after calibration ended at {end:g} s")
     return end
 
 

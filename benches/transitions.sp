@@ -7,11 +7,8 @@ transitions: forced pairs at the six transitions of d(2) on transistors
 .param x0=-0.5 x1=-0.3 x2=-0.1 x3=0.1 x4=0.3 x5=0.5 x6=0.5 x7=0.5
 * the supply stands from the start; reset ends at 250 ns and the start wait is skipped
 .param supply_start={vdd} supply_rise=10u release=250n skip_wait=1
-* ramp starts: at the lower transition the product's 0.6 V, from which the search flips within three
-* conversions at every locked corner; at the upper transition a level for each locked corner, told
-* apart by its supply, that puts the first search sample about two conversions' rise below clock 1's
-* threshold, where the ramp nets as little as 5 mV a conversion at ss
-.param lower_start=0.60 upper_start={vdd < 1.75 ? 1.109 : (vdd > 1.85 ? 1.081 : 1.097)}
+* ramp starts just below each transition at the locked corners
+.include $ROOT/benches/ramp_starts.spice
 .param mode=1
 .include $ROOT/benches/harness.spice
 
