@@ -670,4 +670,7 @@ slower still lands it, and ci_time stays in signoff/pending until
     went at about 760 iterations a second of CPU, where the same run in item
     21 took 6,512 s for about the baseline's 1,569,719, about 240 a second.
     Most of the fall from 110 to 24 minutes is therefore this machine's day,
-    and the cuts account for the rest.
+    and the cuts account for the rest. ``.ci/run`` on a clean clone of
+    commit 5a55a7e, which moves the ramp starts into one include and the
+    cal_fail checks into measure.py, took 1,341 s the same evening and gave
+    the same iterations, beta and figures in all six long runs.

@@ -63,7 +63,9 @@ gain and offset removed by a least-squares line, on `dout` with
 Power at ss and ff is in brackets because the specification states it at
 tt only. Calibration gave beta 0.50314 (tt), 0.50332 (ss) and 0.50309 (ff)
 in the converter runs, and the transitions runs the same within 2e-5. The
-whole `.ci/run` took 1,434 s alone on this machine. Its six long runs took
+whole `.ci/run` took 1,434 s alone on this machine, and that of commit
+5a55a7e, with the same decks and post scripts rearranged, 1,341 s with the
+same counts and figures. Its six long runs took
 776,554 to 960,575 transient iterations each, 0.50 to 0.58 of the same runs
 of commit 5092e02 by iterations times MOSFETs, and 1,004 to 1,269 s of CPU
 (Design failures, Simulation time). The benches start the upper search
