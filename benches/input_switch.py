@@ -1,5 +1,7 @@
-"""On-resistance of the input switch at each level, main path and valt path, from benches/input_switch.sp."""
+"""On-resistance of the input switch at each level, main path and valt path, and the voltage that each
+device holds across its terminals, from benches/input_switch.sp."""
 
+import itertools
 import os
 import sys
 from pathlib import Path
@@ -14,6 +16,16 @@ LOAD_OHM = 10e3
 BEFORE_END = 10e-9
 LEVELS = 9
 TRANSITIONS_V = (0.7, 1.1)
+
+CELL = Path(__file__).resolve().parent.parent / "cells" / "input_switch.spice"
+# the bench's nets on the cell's ports; vss is ground
+PORTS = {"vdd": "v(vdd)", "vss": None, "vin": "v(vin)", "valt": "v(valt)", "vout": "v(vout)",
+         "sample": "v(sample)", "cal": "v(cal)"}
+INSTANCE = "xswitch"
+# A voltage counts once it lasts 2 ns (32 steps of the grid), so the kit cells' overshoot of the
+# supply at an edge, a fraction of a nanosecond, is left out.
+GRID_S = 62.5e-12
+HOLD_STEPS = 32
 
 
 def resistances(data):
@@ -50,13 +62,94 @@ def figures(found):
     return result
 
 
+def devices(text):
+    """(name, terminals) of each device in the cell's netlist.
+
+    Transistors give drain, gate and source, the body being a junction, capacitors their two plates,
+    and kit standard cells every pin.
+    """
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        models = [i for i, field in enumerate(fields) if field.startswith("sky130_")]
+        if not models:
+            raise measure.RecordError(f"{fields[0]}: no kit model in {line.strip()!r}")
+        model = fields[models[0]]
+        nets = fields[1:models[0]]
+        if "__nfet_" in model or "__pfet_" in model:
+            terminals = nets[:3]
+        elif "__cap_mim_" in model:
+            terminals = nets[:2]
+        elif model.startswith("sky130_fd_sc_"):
+            terminals = nets
+        else:
+            raise measure.RecordError(f"{fields[0]}: no terminals known for {model}")
+        if len(terminals) < 2:
+            raise measure.RecordError(f"{fields[0]}: fewer than two terminals")
+        found.append((fields[0], terminals))
+    if not found:
+        raise measure.RecordError("no devices in the cell")
+    return found
+
+
+def node(data, net):
+    """The bench's waveform of a net of the cell."""
+    if net in PORTS:
+        name = PORTS[net]
+        if name is None:
+            return np.zeros_like(data["time"])
+    else:
+        name = f"v({INSTANCE}.{net})"
+    measure.require(data, (name,), "input_switch.txt")
+    return data[name]
+
+
+def held(time, voltage, grid=GRID_S, steps=HOLD_STEPS):
+    """Largest magnitude that the voltage keeps for at least steps points of the grid."""
+    time, voltage = measure._waveform(time, voltage, least=2)
+    uniform = np.arange(time[0], time[-1], grid)
+    if uniform.size <= steps:
+        raise measure.RecordError("record shorter than the holding time")
+    lowest = np.abs(np.interp(uniform, time, voltage))
+    width = 1
+    while width < steps:
+        shift = min(width, steps - width)
+        lowest = np.minimum(lowest[:-shift], lowest[shift:])
+        width += shift
+    at = int(np.argmax(lowest))
+    return float(lowest[at]), float(uniform[at])
+
+
+def terminal_voltages(data, cell_devices):
+    """(device, terminal pair, held volts, time) for each device, at its worst pair."""
+    measure.require(data, ("time",), "input_switch.txt")
+    time = data["time"]
+    found = []
+    for name, terminals in cell_devices:
+        worst = None
+        for first, second in itertools.combinations(terminals, 2):
+            volts, at = held(time, node(data, first) - node(data, second))
+            if worst is None or volts > worst[2]:
+                worst = (name, f"{first}-{second}", volts, at)
+        found.append(worst)
+    return found
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    found = resistances(measure.read_wrdata(folder / "input_switch.txt"))
+    data = measure.read_wrdata(folder / "input_switch.txt")
+    found = resistances(data)
     for level, cal, ohm in found:
         print(f"{'valt' if cal else 'vin '} {level:.2f} V: {ohm:.1f} ohm")
     for name, value in figures(found).items():
         print(f"{name} = {value:.1f}")
+
+    stress = terminal_voltages(data, devices(CELL.read_text()))
+    for name, pair, volts, at in stress:
+        print(f"{name} {pair}: {volts:.3f} V held from {at * 1e9:.0f} ns")
+    print(f"held_max_v = {max(volts for _, _, volts, _ in stress):.4f}")
 
 
 if __name__ == "__main__":

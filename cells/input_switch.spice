@@ -14,7 +14,7 @@ xinvalt alt vss vss vdd vdd alt_b sky130_fd_sc_hd__inv_1
 xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bootstrap capacitor
-* 0.5 pF against about 25 fF on the gate side gives 95 % of vdd across the switch
+* 0.5 pF against about 35 fF on the gate side gives 93 % of vdd across the switch
 xcboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * precharge to vdd while off
@@ -33,9 +33,11 @@ xctlg ctl gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xctlup ctl on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off: gate to the bottom plate, which xbotlow takes to ground
-* a cascode to ground would see vin plus a threshold, over 1.95 V at the top of the range,
-* while gate to bottom plate never exceeds the bootstrap voltage
-xgoff gate on_b bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xgoffc, its gate at vdd, keeps off_mid below vdd while the gate rides at vin plus the bootstrap
+* voltage, so xgoff holds at most vdd and xgoffc vin plus about a threshold (1.83 V at ss, 1.7 V, 0 C)
+* 3 um each keeps the gate's fall within 0.06 ns of a lone 2 um device
+xgoffc gate vdd off_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgoff off_mid on_b bottom vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * calibration path
 * the gate is weak near 0.9 V (8 kohm at ss), where the bottom plates already sit at vcm,

@@ -38,11 +38,15 @@ devices; its non-overlap there is the smaller of the two at the edges of
 ``scripts/crossings.py --only mdac_gain loopgain`` on 2026-12-21, on the
 drawing of commit 91e8318, in which b1's switch to vcm stands one place
 further in (Design failures, "Back-end step smaller at d = -1 on the
-extracted MDAC"). Every other figure comes from one run of ``make
+extracted MDAC"). The input_switch figures come from
+``scripts/crossings.py --only input_switch`` on 2026-12-23, on the working
+tree of the commit that adds the cascode xgoffc (Design failures, "Gate-off
+device over its oxide rating"), with held_max_v the worst of the crossing's
+temperature at 1.7 and 1.9 V. Every other figure comes from one run of ``make
 crossings`` on 2026-12-20, on the working tree of the commit that adds this
-file; the cells of those benches have not changed since. The startup, ramp,
-input_switch and clkgen benches at ff_high_rc finished after the table was
-first drawn up, in the same run.
+file; the cells of those benches have not changed since. The startup, ramp
+and clkgen benches at ff_high_rc finished after the table was first drawn
+up, in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -144,13 +148,21 @@ first drawn up, in the same run.
      - 3.48
      - 2.95
    * - input_switch, ron_ohm (at most 300 ohm)
-     - 123.7
-     - 104.4
-     - 64.7
-     - 87.5
-     - 97.7
-     - 105.2
-     - 93.8
+     - 126.4
+     - 106.5
+     - 65.1
+     - 89.0
+     - 100.0
+     - 108.3
+     - 94.3
+   * - input_switch, held_max_v (at most 1.95 V), at 1.7 and 1.9 V
+     - 1.90
+     - 1.90
+     - 1.90
+     - 1.90
+     - 1.90
+     - 1.90
+     - 1.90
    * - clkgen, nonoverlap_ns (at least 2 ns)
      - 4.20
      - 2.40

@@ -392,3 +392,27 @@ test and flow rows, the controller's power of 0.093 mW, the converter and
 transitions rows with the flow's delays, the model and logic faults on
 patched copies, and ``make test`` with the model's pytest cases (six of
 which stay as listed misses, Design failures, Lower search margin).
+
+Findings after sign-off
+-----------------------
+
+A fault found by simulating the project of commit 7c5e847 after its
+sign-off run continues the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - 26
+     - xgoff held the bootstrapped gate against its grounded gate, up to
+       3.09 V at ss, 1.9 V and 0 C.
+     - serious
+     - Cascode xgoffc, its gate at vdd.
+     - input_switch_held_voltage row
+     - yes

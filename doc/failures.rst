@@ -224,6 +224,25 @@ Start-up bench never settled
    1 % band was never met (100.1 us). The start-up bench integrates with
    Gear's method.
 
+Input switch
+------------
+
+Gate-off device over its oxide rating
+   While the switch conducted, xgoff held its gate on on_b at ground and
+   its drain on the bootstrapped gate node at vin plus the bootstrap
+   voltage: 3.09 V with 1.3 V in at ss, 1.9 V and 0 C, against the 1.95 V
+   rating of the kit's 1.8 V devices (input_switch bench under signoff sim,
+   2026-12-23). Its sizing note weighed drain to source alone, and the
+   bench measured only the on-resistance. The bench now takes the largest
+   voltage that any two terminals of each device hold for 2 ns
+   (input_switch_held_voltage row), and the cascode xgoffc, its gate at
+   vdd, sits between the gate node and xgoff. At the same corner the worst
+   device then held 1.90 V, the supply itself, with xgoffc at 1.82 V.
+   At ss, 1.7 V and 0 C xgoffc held 1.83 V, and the on-resistance rose
+   from 102.5 ohm (sign-off run of commit 56b333d) to 104.8 ohm with the
+   larger capacitance of the gate node. The same deck run by hand at fs,
+   1.9 V and 0 C gave 1.90 V, with xgoffc at 1.81 V.
+
 Layout
 ------
 

@@ -39,14 +39,17 @@ def run(crossing, temp, bench, out):
                "--samples", "0", "-j", "1", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = result.stdout.splitlines()
+    # one line for the crossing itself, and one more for each supply of a row's own sweep
     figures = [line for line in lines if line.startswith(f"{bench} {crossing}")]
     rows = [line for line in lines if line.startswith("row ")]
     missed = [row for row in rows if ", met" not in row]
     # signoff sim exits non-zero on a missed row too, so only a missing figure line means no run
-    if len(figures) != 1 or ": " not in figures[0] or (result.returncode != 0 and not missed):
+    if not figures or any(": " not in line for line in figures) or (result.returncode != 0 and not missed):
         return f"{crossing:14} {bench:18} failed to run, see {folder}", False
     verdict = "; ".join(missed) if missed else f"{len(rows)} rows met"
-    return f"{crossing:14} {bench:18} {figures[0].split(': ', 1)[1]} | {verdict}", not missed
+    runs = " / ".join(line.split(": ", 1)[0].removeprefix(f"{bench} ") + ": " + line.split(": ", 1)[1]
+                      for line in figures) if len(figures) > 1 else figures[0].split(": ", 1)[1]
+    return f"{crossing:14} {bench:18} {runs} | {verdict}", not missed
 
 
 def main():

@@ -401,3 +401,96 @@ def test_switch_missing_level_or_current_fails():
     data["v(ref)"] = data["v(vout)"] + 0.01
     with pytest.raises(measure.RecordError):
         input_switch.resistances(data)
+
+
+# input_switch terminal voltages
+
+def test_switch_devices_take_their_terminals():
+    text = """.subckt input_switch vdd vss vin valt vout sample cal
+* comment
+xinv sample vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_1
+xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+xtop gate ctl top top sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+.ends
+"""
+    assert input_switch.devices(text) == [
+        ("xinv", ["sample", "vss", "vss", "vdd", "vdd", "sample_b"]),
+        ("xmain", ["vout", "gate", "vin"]),
+        ("xtop", ["gate", "ctl", "top"]),
+        ("xcap", ["top", "bottom"]),
+    ]
+
+
+def test_switch_devices_unknown_or_missing_fail():
+    with pytest.raises(measure.RecordError):
+        input_switch.devices("xres a b sky130_fd_pr__res_high_po w=1 l=1\n")
+    with pytest.raises(measure.RecordError):
+        input_switch.devices("xsub a b other_cell\n")
+    with pytest.raises(measure.RecordError):
+        input_switch.devices(".subckt input_switch a b\n.ends\n")
+
+
+def test_held_ignores_a_short_spike():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    voltage = np.where((time > 20e-9) & (time < 60e-9), -1.2, 0.3)
+    voltage = np.where((time > 70e-9) & (time < 70.5e-9), 3.0, voltage)
+    volts, at = input_switch.held(time, voltage)
+    assert volts == pytest.approx(1.2, abs=1e-9)
+    assert 20e-9 < at < 60e-9
+    volts, _ = input_switch.held(time, 2 * voltage)
+    assert volts == pytest.approx(2.4, abs=1e-9)
+
+
+def test_held_counts_a_level_of_the_holding_time():
+    time = np.arange(0, 100e-9, 0.05e-9)
+    voltage = np.where((time > 50e-9) & (time < 52.5e-9), 3.0, 1.0)
+    assert input_switch.held(time, voltage)[0] == pytest.approx(3.0, abs=1e-9)
+    voltage = np.where((time > 50e-9) & (time < 51.5e-9), 3.0, 1.0)
+    assert input_switch.held(time, voltage)[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_held_short_record_fails():
+    time = np.arange(0, 1e-9, 0.1e-9)
+    with pytest.raises(measure.RecordError):
+        input_switch.held(time, np.ones_like(time))
+
+
+def stress_record(gate_high, mid_high):
+    data = switch_record(MAIN, VALT)
+    on = data["v(sample)"] > VDD / 2
+    data["v(xswitch.gate)"] = np.where(on, data["v(vin)"] + gate_high, 0.0)
+    data["v(xswitch.mid)"] = np.where(on, mid_high, 0.0)
+    return data
+
+
+def test_switch_terminal_voltages_known():
+    found = input_switch.terminal_voltages(stress_record(1.9, 1.0), [("xcascode", ["gate", "vdd", "mid"]), ("xoff", ["mid", "vss", "vin"])])
+    assert [name for name, _, _, _ in found] == ["xcascode", "xoff"]
+    assert found[0][1] == "gate-mid"
+    assert found[0][2] == pytest.approx(1.3 + 1.9 - 1.0, abs=1e-6)
+    assert found[1][2] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_switch_terminal_voltages_worst_pair_in_both_orders():
+    data = stress_record(1.9, 1.0)
+    forward = input_switch.terminal_voltages(data, [("xcascode", ["gate", "vdd", "mid"])])[0]
+    backward = input_switch.terminal_voltages(data, [("xcascode", ["mid", "vdd", "gate"])])[0]
+    assert (forward[1], backward[1]) == ("gate-mid", "mid-gate")
+    assert forward[2] == pytest.approx(backward[2]) == pytest.approx(2.2, abs=1e-6)
+
+
+def test_switch_terminal_voltages_missing_net_fails():
+    data = stress_record(1.9, 1.0)
+    del data["v(xswitch.mid)"]
+    with pytest.raises(measure.RecordError):
+        input_switch.terminal_voltages(data, [("xoff", ["mid", "vss", "vin"])])
+
+
+def test_switch_deck_saves_every_net_of_the_cell():
+    deck = (pathlib.Path(input_switch.__file__).parent / "input_switch.sp").read_text()
+    written = next(line for line in deck.splitlines() if line.startswith("wrdata input_switch.txt")).split()[2:]
+    record = {name: np.zeros(4) for name in ["time"] + written}
+    for name, terminals in input_switch.devices(input_switch.CELL.read_text()):
+        for net in terminals:
+            input_switch.node(record, net)
