@@ -1,4 +1,5 @@
-"""Ramp slope per conversion while searching, its margin over the sampling charge, and drift while held."""
+"""Ramp slope per conversion while searching, its margin over the fall that 1 pF of sampled charge
+would cause, and drift while held."""
 
 import os
 import sys
@@ -12,6 +13,7 @@ import measure  # noqa: E402
 NAMES = ("time", "v(ramp)", "v(ramp_reset)", "v(ramp_hold)", "v(vdd)")
 CONVERSION = 4e-6
 VCM = 0.9
+# 1 pF sampled from the 20 pF ramp; the input switches and the MDAC's own capacitance are not in the deck
 SAMPLE_SHARE = 1 / 21
 LEVELS = {"low": 0.7, "high": 1.1, "top": 1.2}
 SPAN = 0.02

@@ -157,7 +157,9 @@ Results
 
 The table gives the worst figure of each row at each corner over its
 mismatch samples, temperatures and supplies, from the sign-off run named in
-its first line. "Transistors, extracted MDAC" means the whole converter or
+its first line, where the transition_dnl row forces d(2) at its six
+transitions and the transitions of d(1) are not measured after calibration
+on transistors. "Transistors, extracted MDAC" means the whole converter or
 block with ota, cmfb and mdac_caps from Magic's extraction of the drawing and
 every other leaf from its schematic. "Model" means model/davric.py with its
 parameters from the block decks that the model bench runs at the same

@@ -396,8 +396,8 @@ which stay as listed misses, Design failures, Lower search margin).
 Findings after sign-off
 -----------------------
 
-A fault found by simulating the project of commit 7c5e847 after its
-sign-off run continues the numbering.
+Two faults were found by reading and simulating the project of commit
+7c5e847 after its sign-off run. They continue the numbering.
 
 .. list-table::
    :header-rows: 1
@@ -416,3 +416,10 @@ sign-off run continues the numbering.
      - Cascode xgoffc, its gate at vdd.
      - input_switch_held_voltage row
      - yes
+   * - 27
+     - ramp_margin's description counted sampling charge that its deck
+       lacks, and the datasheet let transition_dnl seem to cover d(1).
+     - minor
+     - Both descriptions state what is measured.
+     - None, wording only
+     - not applicable
