@@ -533,6 +533,20 @@ Ramp deck too short for a slow sample
    samples at ss reach 1.2 V (ramp bench with ten samples at ss,
    2026-12-22, 16.68 to 23.63 mV a conversion).
 
+Model's sweep narrower than a sample's offset
+   The first ``.ci/run`` with the input switch's cascode (commit dd70c8f on
+   a clean clone, 2026-12-23, 2,016 s) stopped the model bench at tt and
+   ff in mismatch sample 9: "the sweep ends within 2 LSB of the first or
+   the last transition". With the new device in each input switch, that
+   sample gave the MDAC an offset of -48.7 mV in clock 1 and -25.3 mV in
+   the back end at tt, which moves the transfer by about 35 mV, and at
+   beta = 1/2 its last transition fell at 0.838 V, inside the 0.84 V end
+   of the sweep. The sweep now spans 1.10 of full scale. From the block
+   figures of that run the model then gave sample 9 an INL of 0.431 LSB
+   and a transition DNL of -0.144 LSB at tt, and 59.72 dB of SNDR at ff.
+   Every other row of that run was met, input_switch_held_voltage with
+   1.9005 V at ss, 1.9 V and 0 C.
+
 Simulation time
 ---------------
 

@@ -26,7 +26,8 @@ PRODUCT_PAIRS = 16
 FORCED_PAIRS = 64
 SECOND_LEVELS = (-0.5, -0.3, -0.1, 0.1, 0.3, 0.5)
 FIRST_LEVELS = (-0.2, 0.2)
-SWEEP_MARGIN = 1.05
+# wide enough for the transfer of a mismatch seed that moves it by 35 mV, beta = 1/2 stretching it further
+SWEEP_MARGIN = 1.10
 
 
 class ModelError(RuntimeError):

@@ -109,6 +109,14 @@ def test_ideal_inl_within_quantization():
     assert np.max(np.abs(result.dnl)) <= 1 / 16
 
 
+def test_transfer_reaches_every_code_with_a_large_offset():
+    ideal = davric.transfer(davric.Parameters(offset_first=-0.0487, offset_back=-0.0253), cal.BETA_HALF)
+    assert ideal.missing == 0
+    assert np.max(np.abs(ideal.inl)) <= 1 / 16
+    low_gain = davric.Parameters(gain_first=1.978, gain_back=1.985, offset_first=-0.0487, offset_back=-0.0253)
+    assert davric.transfer(low_gain, cal.BETA_HALF).missing == 0
+
+
 def test_capacitor_error_removed_by_calibration():
     params = capacitor_error(1.01)
     result, _ = davric.calibrate(params, 16)
