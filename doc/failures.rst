@@ -878,4 +878,32 @@ slower still lands it, and ci_time stays in signoff/pending until
 31. ``.ci/run`` on a clean clone of commit 56b333d, which adds the row
     transition_dnl_seeds_corners on the model bench's existing runs, took
     2,227 s and passed (2026-12-23), SIGNOFF PASS on both configurations.
-    The result table of the datasheet and the README is from this run.
+32. ``.ci/run`` on a clean clone of commit 583634b, which adds the cascode
+    xgoffc to each input switch (415 MOSFETs) and widens the model's sweep,
+    took 2,104 s and passed (2026-12-23, CI=true, an empty HOME), SIGNOFF
+    PASS on both configurations. The result table of the datasheet and the
+    README is from this run. Its long runs against items 22 and 28:
+
+    ================ ========== ================= ========== ===== ======= ==========
+    Run              Iterations Timepoints        Baseline   Ratio Cost    CPU
+                                (accepted,        iterations       ratio
+                                rejected)
+    ================ ========== ================= ========== ===== ======= ==========
+    converter, tt    871,505    201,971 (153,117, 1,266,567  0.688 0.579   1,086 s
+                                48,186)
+    converter, ss    978,480    223,322 (167,830, 1,445,070  0.677 0.570   1,176 s
+                                54,781)
+    converter, ff    805,378    187,208 (141,891, 1,175,633  0.685 0.577   983 s
+                                44,730)
+    transitions, tt  974,594    225,243 (170,426, 1,389,686  0.701 0.590   1,247 s
+                                54,068)
+    transitions, ss  1,082,473  246,733 (185,225, 1,569,719  0.690 0.580   1,334 s
+                                60,719)
+    transitions, ff  905,656    209,752 (158,800, 1,298,140  0.698 0.587   1,108 s
+                                50,282)
+    ================ ========== ================= ========== ===== ======= ==========
+
+    The iterations are within 0.2 % of item 30's, and the two added
+    MOSFETs raise each cost ratio by 0.5 %. The costliest run, the
+    transitions run at tt, costs 0.590 of its baseline, and the six together
+    0.581 of theirs, within the budget of 0.6.
