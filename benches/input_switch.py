@@ -108,16 +108,15 @@ def node(data, net):
 
 def held(time, voltage, grid=GRID_S, steps=HOLD_STEPS):
     """Largest magnitude that the voltage keeps for at least steps points of the grid."""
-    time, voltage = measure._waveform(time, voltage, least=2)
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise measure.RecordError("time and voltage differ in length")
     uniform = np.arange(time[0], time[-1], grid)
     if uniform.size <= steps:
         raise measure.RecordError("record shorter than the holding time")
-    lowest = np.abs(np.interp(uniform, time, voltage))
-    width = 1
-    while width < steps:
-        shift = min(width, steps - width)
-        lowest = np.minimum(lowest[:-shift], lowest[shift:])
-        width += shift
+    magnitude = np.abs(np.interp(uniform, time, voltage))
+    lowest = np.lib.stride_tricks.sliding_window_view(magnitude, steps).min(axis=1)
     at = int(np.argmax(lowest))
     return float(lowest[at]), float(uniform[at])
 

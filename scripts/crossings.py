@@ -47,8 +47,10 @@ def run(crossing, temp, bench, out):
     if not figures or any(": " not in line for line in figures) or (result.returncode != 0 and not missed):
         return f"{crossing:14} {bench:18} failed to run, see {folder}", False
     verdict = "; ".join(missed) if missed else f"{len(rows)} rows met"
-    runs = " / ".join(line.split(": ", 1)[0].removeprefix(f"{bench} ") + ": " + line.split(": ", 1)[1]
-                      for line in figures) if len(figures) > 1 else figures[0].split(": ", 1)[1]
+    if len(figures) == 1:
+        runs = figures[0].split(": ", 1)[1]
+    else:
+        runs = " / ".join(line.removeprefix(f"{bench} ") for line in figures)
     return f"{crossing:14} {bench:18} {runs} | {verdict}", not missed
 
 
