@@ -22,8 +22,8 @@ CELL = Path(__file__).resolve().parent.parent / "cells" / "input_switch.spice"
 PORTS = {"vdd": "v(vdd)", "vss": None, "vin": "v(vin)", "valt": "v(valt)", "vout": "v(vout)",
          "sample": "v(sample)", "cal": "v(cal)"}
 INSTANCE = "xswitch"
-# A voltage counts once it lasts 2 ns (32 steps of the grid), so the kit cells' overshoot of the
-# supply at an edge, a fraction of a nanosecond, is left out.
+# a voltage counts once it lasts 2 ns (32 steps of the grid), so the kit cells' overshoot of the
+# supply at an edge, a fraction of a nanosecond, is left out
 GRID_S = 62.5e-12
 HOLD_STEPS = 32
 

@@ -411,7 +411,7 @@ Two faults were found by reading and simulating the project of commit
      - Covered
    * - 26
      - xgoff held the bootstrapped gate against its grounded gate, up to
-       3.09 V at ss, 1.9 V and 0 C.
+       3.09 V at ss, 1.9 V and 0 C (input_switch bench, schematic).
      - serious
      - Cascode xgoffc, its gate at vdd.
      - input_switch_held_voltage row

@@ -231,8 +231,8 @@ Gate-off device over its oxide rating
    While the switch conducted, xgoff held its gate on on_b at ground and
    its drain on the bootstrapped gate node at vin plus the bootstrap
    voltage: 3.09 V with 1.3 V in at ss, 1.9 V and 0 C, against the 1.95 V
-   rating of the kit's 1.8 V devices (input_switch bench under signoff sim,
-   2026-12-23). Its sizing note weighed drain to source alone, and the
+   rating of the kit's 1.8 V devices (input_switch bench on the schematic
+   under signoff sim, 2026-12-23). Its sizing note weighed drain to source alone, and the
    bench measured only the on-resistance. The bench now takes the largest
    voltage that any two terminals of each device hold for 2 ns
    (input_switch_held_voltage row), and the cascode xgoffc, its gate at
