@@ -881,8 +881,7 @@ slower still lands it, and ci_time stays in signoff/pending until
 32. ``.ci/run`` on a clean clone of commit 583634b, which adds the cascode
     xgoffc to each input switch (415 MOSFETs) and widens the model's sweep,
     took 2,104 s and passed (2026-12-23, CI=true, an empty HOME), SIGNOFF
-    PASS on both configurations. The result table of the datasheet and the
-    README is from this run. Its long runs against items 22 and 28:
+    PASS on both configurations. Its long runs against items 22 and 28:
 
     ================ ========== ================= ========== ===== ======= ==========
     Run              Iterations Timepoints        Baseline   Ratio Cost    CPU
@@ -907,3 +906,9 @@ slower still lands it, and ci_time stays in signoff/pending until
     MOSFETs raise each cost ratio by 0.5 %. The costliest run, the
     transitions run at tt, costs 0.590 of its baseline, and the six together
     0.581 of theirs, within the budget of 0.6.
+33. ``.ci/run`` on a clean clone of commit b1a549d, which only reworks the
+    held-voltage measurement and comments, took 2,215 s and passed
+    (2026-12-23, CI=true, an empty HOME), SIGNOFF PASS on both
+    configurations, with the same iterations in all six long runs and the
+    same figures as item 32. The result table of the datasheet and the
+    README is from this run.
