@@ -259,6 +259,16 @@ Summing-node wiring
    next to the array brought it to 96.7 fF, which the feedback factor and
    the settling row on the extracted MDAC include.
 
+Nitride short of the poly contacts
+   The npc over a row's gate heads reached only 0.02 um past the poly of
+   the outer heads. A contact in a head 0.27 um wide then had 0.07 um of
+   npc beside it, under the 0.1 um of the kit's rule licon.15, in six
+   places in cmfb and eight in mdac_caps (drawing of commit 47c650d, read
+   by the kit's KLayout deck with its front-end rules on). The sign-off's
+   drc check passed that drawing. The npc is now drawn from the contacts
+   out, and tests/test_layout.py measures its enclosure of every poly
+   contact in the three cells.
+
 Long benches on the raw extraction
    Magic extracts each finger of a drawn device as its own transistor (the
    OTA's 12 devices became 55, mdac_caps' 48 became 168), and a 20 us

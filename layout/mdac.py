@@ -92,6 +92,7 @@ TRACK_PITCH = 0.5
 HEAD_GAP = 0.2          # licon.14, and licon.9 with psdm.5a on pmos
 HEAD_H = 0.33           # licon.8a along the gate
 HEAD_W = 0.27           # licon.8 across it
+NPC_LICON = 0.1         # licon.15
 IMPLANT = 0.125         # nsd.5a, psd.5a
 TAP_W = 0.41            # licon.7 both ways
 RING_SIDE = 0.4         # difftap.3, poly.5
@@ -316,7 +317,11 @@ class Block:
                 frame.box(LICON, hx + k * LICON_PITCH, yc - CONT / 2, hx + k * LICON_PITCH + CONT, yc + CONT / 2)
             frame.box(LI, hx - LI_END, yc - CONT / 2, hx + hspan + LI_END, yc + CONT / 2)
             heads.append({"net": net, "b0": b0, "b1": b1, "contacts": (hx, hspan)})
-        frame.box(NPC, heads[0]["b0"] - 0.02, -HEAD_GAP - HEAD_H - 0.02, heads[-1]["b1"] + 0.02, -HEAD_GAP + 0.02)
+        # one npc over the heads, enclosing every poly contact by licon.15
+        yc = -HEAD_GAP - HEAD_H / 2
+        first, last = heads[0]["contacts"], heads[-1]["contacts"]
+        frame.box(NPC, min(heads[0]["b0"] - 0.02, first[0] - NPC_LICON), yc - CONT / 2 - NPC_LICON,
+                  max(heads[-1]["b1"] + 0.02, last[0] + last[1] + NPC_LICON), yc + CONT / 2 + NPC_LICON)
         return heads
 
     def draw_ring(self, frame, row, implant):
