@@ -922,3 +922,9 @@ slower still lands it, and ci_time stays in signoff/pending until
     configurations, with the same iterations in all six long runs and the
     same figures as item 32. The result table of the datasheet and the
     README is from this run.
+34. ``.ci/run`` on a clean clone of commit 192b99c, which changes only the
+    npc of the drawn cells, took 2,878 s and passed (2026-12-24, CI=true,
+    an empty HOME), SIGNOFF PASS on both configurations. The six long runs
+    took the same iterations as in item 32 and 1,490 to 2,054 s of CPU
+    each, against 983 to 1,334 s there, on a slower day of the same
+    machine. scripts/results.py gives the same result table from it.
