@@ -16,13 +16,16 @@ def shapes(cell, layer):
     return [p for p in cell.polygons if (p.layer, p.datatype) == layer]
 
 
+def poly_contacts(cell):
+    poly = shapes(cell, mdac.POLY)
+    return [cut for cut in shapes(cell, mdac.LICON) if gdstk.boolean(cut, poly, "and")]
+
+
 def poly_contacts_short_of_npc(cell):
     """Poly contacts whose npc enclosure is under licon.15's 0.1 um, as their centres."""
     npc = gdstk.boolean(shapes(cell, mdac.NPC), [], "or")
     short = []
-    for cut in shapes(cell, mdac.LICON):
-        if not gdstk.boolean(cut, shapes(cell, mdac.POLY), "and"):
-            continue
+    for cut in poly_contacts(cell):
         # contact grown by the rule, within half a grid step
         grown = gdstk.offset(cut, LICON_15 - mdac.GRID / 2, join="miter")
         if gdstk.boolean(grown, npc, "not"):
@@ -34,7 +37,7 @@ def poly_contacts_short_of_npc(cell):
 @pytest.mark.parametrize("name", CELLS)
 def test_npc_encloses_every_poly_contact(name):
     cell = CELLS[name]().cell
-    assert any(gdstk.boolean(c, shapes(cell, mdac.POLY), "and") for c in shapes(cell, mdac.LICON))
+    assert poly_contacts(cell)
     assert poly_contacts_short_of_npc(cell) == []
 
 
