@@ -928,3 +928,7 @@ slower still lands it, and ci_time stays in signoff/pending until
     took the same iterations as in item 32 and 1,490 to 2,054 s of CPU
     each, against 983 to 1,334 s there, on a slower day of the same
     machine. scripts/results.py gives the same result table from it.
+35. ``.ci/run`` on a clean clone of commit 3c4bdef, which changes only the
+    layout test, took 2,584 s and passed (2026-12-24, CI=true, an empty
+    HOME), SIGNOFF PASS on both configurations, with the same iterations
+    in the six long runs as in item 32 and 1,290 to 1,883 s of CPU each.
